@@ -36,9 +36,12 @@ gmid: setup
 conv: setup rtl
 	$(SIGNOFF) sim $(CONFIG) conv --corner $(CORNER) --samples 0
 
-# after make test, from its conv run at typical
+# from the conv run at typical of make conv, or else of make test
+CONV_TT := $(firstword $(wildcard build/signoff/coda_ramp.sim.conv/spec/conv/tt/conv.txt \
+	build/signoff/coda_ramp/spec/conv/tt/conv.txt) build/signoff/coda_ramp.sim.conv/spec/conv/tt/conv.txt)
+
 plot: setup
-	$(PYTHON) -m coda_ramp.plot_conv build/signoff/coda_ramp/spec/conv/tt/conv.txt doc/conv_tt.png \
+	$(PYTHON) -m coda_ramp.plot_conv $(CONV_TT) doc/conv_tt.png \
 		"conv at tt, schematic: accepted codes over each strobe"
 
 test: setup rtl

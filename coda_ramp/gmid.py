@@ -225,7 +225,11 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m coda_ramp.gmid")
     parser.add_argument("outdir")
     arguments = parser.parse_args(argv)
-    write_all(sweep_all(), arguments.outdir)
+    try:
+        write_all(sweep_all(), arguments.outdir)
+    except (ValueError, RuntimeError, OSError, subprocess.SubprocessError) as error:
+        print(f"gmid: {error}", file=sys.stderr)
+        return 1
     return 0
 
 

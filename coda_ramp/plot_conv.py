@@ -42,9 +42,15 @@ def plot(table, path, title):
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     if len(argv) != 3:
-        raise SystemExit("usage: python3 -m coda_ramp.plot_conv CONV_TXT OUT_PNG TITLE")
-    plot(read_table(argv[0]), argv[1], argv[2])
+        print("usage: python3 -m coda_ramp.plot_conv CONV_TXT OUT_PNG TITLE", file=sys.stderr)
+        return 2
+    try:
+        plot(read_table(argv[0]), argv[1], argv[2])
+    except (ValueError, OSError) as error:
+        print(f"plot_conv: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())
