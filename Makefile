@@ -6,7 +6,7 @@ CONFIG := signoff/coda_ramp.toml
 CORNER ?= tt
 RTL := rtl/coda_ramp_ctrl.sv rtl/coda_ramp_ctrl_cosim.sv
 
-.PHONY: all setup rtl gmid conv logic plot test clean
+.PHONY: all setup rtl gmid conv logic plot test clean crossings op
 
 all: setup rtl build/rtl/controller_tb.vvp gmid
 
@@ -44,6 +44,24 @@ plot: setup
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
+
+# outside CI: the short benches at the crossings, and the operating-point read
+CROSSINGS := crossings/coda_ramp_crossings.toml
+CROSSING_CORNERS := ss_1v32_cold,ss_1v08_hot,ff_1v08_hot,ff_1v32_cold,ff_1v08_cold,tt_1v08_hot,tt_1v32_cold,ss_1v08_cold_bcs,ff_1v32_hot_wcs
+CROSSING_BENCHES := ramp sample_hold comparator stability
+OP_CORNERS := tt,slow,fast,$(CROSSING_CORNERS)
+
+# A missed row fails the target only after every bench has run and the table is written.
+crossings: setup
+	status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+		$(SIGNOFF) sim $(CROSSINGS) $$bench --corner $(CROSSING_CORNERS) --samples 0 -j 2 || status=1; \
+	done; \
+	$(PYTHON) -m coda_ramp.crossings $(CROSSINGS) doc/crossings.rst $(CROSSING_BENCHES) || status=1; \
+	exit $$status
+
+op: setup
+	$(SIGNOFF) sim $(CROSSINGS) operating_point --corner $(OP_CORNERS) --samples 0 -j 2
 
 clean:
 	rm -rf build/rtl build/gmid build/signoff build/setup.stamp

@@ -1,0 +1,138 @@
+"""Gathers the rows of the crossings runs into the generated table of doc/crossings.rst."""
+
+import csv
+import math
+import re
+import sys
+import tomllib
+from pathlib import Path
+
+START = ".. crossings table start"
+STOP = ".. crossings table end"
+
+
+def configuration(path):
+    """(corners, rows) of a configuration with everything that it includes; corners are those of the file itself."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such configuration")
+    own = tomllib.loads(path.read_text())
+    rows = list(own.get("spec", []))
+    included = own.get("include")
+    if included:
+        for name in [included] if isinstance(included, str) else included:
+            rows = configuration(name)[1] + rows
+    corners = [corner["name"] for corner in own.get("corner", [])]
+    return corners, rows
+
+
+def read_values(path):
+    """{(row, corner): value} from a run's spec/values.csv."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file; run the bench first")
+    with path.open(newline="") as file:
+        reader = csv.DictReader(file)
+        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise ValueError(f"{path}: not a values table (row, where, value)")
+        values = {}
+        for number, line in enumerate(reader, start=2):
+            try:
+                value = float(line["value"])
+            except (TypeError, ValueError):
+                raise ValueError(f"{path}:{number}: the value {line['value']!r} is not a number") from None
+            if not math.isfinite(value):
+                raise ValueError(f"{path}:{number}: the value is not finite")
+            values[(line["row"], line["where"])] = value
+    return values
+
+
+def verdict(value, row):
+    if value is None:
+        return "no value"
+    low, high = row.get("min"), row.get("max")
+    if (low is not None and value < low) or (high is not None and value > high):
+        return "missed"
+    return "met"
+
+
+def limit_text(row):
+    parts = []
+    if row.get("min") is not None:
+        parts.append(f"at least {row['min']:g}")
+    if row.get("max") is not None:
+        parts.append(f"at most {row['max']:g}")
+    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+def gather(corners, rows, folders):
+    """Table lines, one per row of a run bench, and the misses and gaps as text."""
+    lines, misses = [], []
+    for row in rows:
+        bench = row["figure"].split(".")[0]
+        if bench not in folders:
+            continue
+        cells = []
+        for corner in corners:
+            value = folders[bench].get((row["name"], corner))
+            status = verdict(value, row)
+            if status == "no value":
+                cells.append("no value")
+                misses.append(f"{row['name']} has no value at {corner}")
+            else:
+                cells.append(f"{value:.4g}" + (" (missed)" if status == "missed" else ""))
+                if status == "missed":
+                    misses.append(f"{row['name']} missed at {corner}: {value:.4g} against {limit_text(row)}")
+        lines.append([row["name"], limit_text(row), *cells])
+    return lines, misses
+
+
+def list_table(header, lines):
+    text = [".. list-table::", "   :header-rows: 1", ""]
+    for line in [header, *lines]:
+        text.append(f"   * - {line[0]}")
+        text.extend(f"     - {cell}" for cell in line[1:])
+    return text
+
+
+def write_table(document, table):
+    """Replace the lines between the markers of a document with the table."""
+    document = Path(document)
+    if not document.is_file():
+        raise ValueError(f"{document}: no such document")
+    text = document.read_text()
+    pattern = re.compile(rf"(^{re.escape(START)}\n)(.*?)(^{re.escape(STOP)}$)", re.S | re.M)
+    if not pattern.search(text):
+        raise ValueError(f"{document}: no lines '{START}' and '{STOP}' around the table")
+    document.write_text(pattern.sub(lambda match: match[1] + "\n" + "\n".join(table) + "\n\n" + match[3], text))
+
+
+def main(arguments):
+    if len(arguments) < 3:
+        print("usage: python3 -m coda_ramp.crossings CONFIG DOCUMENT BENCH...", file=sys.stderr)
+        return 2
+    config, document, benches = arguments[0], arguments[1], arguments[2:]
+    try:
+        corners, rows = configuration(config)
+        if not corners:
+            raise ValueError(f"{config}: no corners of its own")
+        runs = Path("build/signoff") / f"{Path(config).stem}.sim.{{}}" / "spec" / "values.csv"
+        folders = {bench: read_values(str(runs).format(bench)) for bench in benches}
+        lines, misses = gather(corners, rows, folders)
+        if not lines:
+            raise ValueError("no row belongs to the benches named")
+        command = f"python3 -m coda_ramp.crossings {' '.join(arguments)}"
+        table = [f"Generated by ``{command}`` (``make crossings``) from the runs in build/signoff.", "",
+                 *list_table(["Row", "Limit", *corners], lines)]
+        write_table(document, table)
+    except (ValueError, tomllib.TOMLDecodeError) as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    for miss in misses:
+        print(miss)
+    print(f"crossings: {len(lines)} rows at {len(corners)} crossings, {len(misses)} missed or without value")
+    return 1 if any("no value" in miss for miss in misses) else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
