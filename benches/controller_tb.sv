@@ -93,7 +93,8 @@ module controller_tb;
         do @(negedge clk); while (dut.cycle != cycle);
     endtask
 
-    localparam int LATENCY = 2;
+    // The ramp opens four cycles before the count starts, and the synchroniser adds two.
+    localparam int LATENCY = 2 - 4;
     localparam logic [2:0] INPUT = 3'b001, ZERO_SCALE = 3'b010, FULL_SCALE = 3'b100;
 
     initial begin

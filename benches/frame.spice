@@ -1,5 +1,6 @@
 * Coda-Ramp macro with its controller, drivers and bench sources, shared by the conv and power decks
-* The deck that includes this adds rst_n, en, test0, test1 and the sources behind vin, vzs and vfs.
+* The deck that includes this sets tramp and trel, and adds rst_n, en, test0, test1 and the sources
+* behind vin, vzs and vfs.
 
 * Trapezoidal integration at the default tolerances gives the same crossings as gear at reltol=1e-4
 * in a third of the time. The charge tolerance is raised tenfold, which halves the time points that
@@ -9,15 +10,17 @@
 * frame timing
 * The controller leaves reset 11 cycles before its first sample switch edge, so frame 1 starts
 * 119 ns after rst_n rises. tc(k, c) is cycle c of frame k.
-.param trel=200e-9 tframe=624e-9 tclk=2e-9
+.param tframe=624e-9 tclk=2e-9
 .param tf1={trel+119e-9}
 .func tc(k, c) {tf1+(k-1)*tframe+c*tclk}
 
 * supply, clock and reference
-vsupply vdd 0 {vdd}
-vclk clk_src 0 pulse(0 {vdd} 0.95n 100p 100p 0.9n 2n)
+* Supply and reference current rise together from zero over tramp, and the clock starts once
+* they are up, so the phase of the clock edges does not depend on tramp.
+vsupply vdd 0 pwl(0 0 {tramp} {vdd})
+vclk clk_src 0 pulse(0 {vdd} {tramp+0.95n} 100p 100p 0.9n 2n)
 rclk clk_src clk 50
-iiref iref 0 10u
+iiref iref 0 pwl(0 0 {tramp} 10u)
 riref iref 0 5meg
 vstart_src vstart_in 0 0.08
 rstart vstart_in vstart 100
@@ -47,6 +50,6 @@ cw_sel_zs sel_zs 0 10f $ wire estimate
 cw_sel_fs sel_fs 0 10f $ wire estimate
 
 * macro on its own supply, its comparator output loaded like a flip-flop D pin
-vmacro vdd_macro 0 {vdd}
+vmacro vdd_macro 0 pwl(0 0 {tramp} {vdd})
 xadc vdd_macro 0 clk iref vstart vin vzs vfs sel_in sel_zs sel_fs samp ramp_rst cmp coda_ramp
 cload_cmp cmp 0 3f

@@ -1,6 +1,7 @@
 * Coda-Ramp supply power over two frames at transistor level
 .include blocks/ramp_core.spice
 .include blocks/coda_ramp.spice
+.param tramp=2e-9 trel=200e-9
 .include benches/frame.spice
 
 * analog inputs through 1 kOhm

@@ -22,8 +22,28 @@ xpre vdd 0 ramp hold ibn preamp_p preamp_n preamp
 
 xdut vdd 0 iref ramp_rst vstart ramp ibn ramp_core
 
+* a second core running frames after a long reset, its ramp loaded by the preamp against a held
+* level below the ramp, so the preamp input stays on one side throughout
+* Reset lasts 52 cycles of a 312-cycle frame and opens 4 cycles before the count, as in the controller.
+.param tlong=1.5e-6 tclk=2e-9
+vsupply_run vdd_run 0 {vdd}
+iiref_run iref_run 0 10u
+riref_run iref_run 0 5meg
+vrst_run rst_run_in 0 pwl(0 {vdd} {tlong} {vdd} {tlong+100p} 0
++ {tlong+260*tclk} 0 {tlong+260*tclk+100p} {vdd} {tlong+312*tclk} {vdd} {tlong+312*tclk+100p} 0
++ {tlong+572*tclk} 0 {tlong+572*tclk+100p} {vdd} {tlong+624*tclk} {vdd} {tlong+624*tclk+100p} 0
++ {tlong+884*tclk} 0 {tlong+884*tclk+100p} {vdd})
+xrstbuf_run ramp_rst_run rst_run_in vdd_run 0 sg13g2_buf_2
+cw_rst_run ramp_rst_run 0 10f $ wire estimate
+vstart_run vstart_run_in 0 0.08
+rstart_run vstart_run_in vstart_run 100
+vhold_run hold_run 0 0.05
+xpre_run vdd_run 0 ramp_run hold_run ibn_run run_p run_n preamp
+xrun vdd_run 0 iref_run ramp_rst_run vstart_run ramp_run ibn_run ramp_core
+
 .control
 save v(vdd) v(ramp) i(vramp) v(ibn) v(iref) v(xdut.vbc) v(xdut.xbias.nref) v(xdut.xsource.nsrc) i(vsupply)
+save v(ramp_run) v(ramp_rst_run) v(xrun.vbc) vstart_run#branch
 op
 let supply_ua = -i(vsupply) * 1e6
 print supply_ua
@@ -43,5 +63,11 @@ let vsd_cas = v(xdut.xsource.nsrc) - v(ramp)
 let src_mirror_vsd_min_mv = vecmin(vsd_src) * 1000
 let src_cascode_vsd_min_mv = vecmin(vsd_cas) * 1000
 print src_mirror_vsd_min_mv src_cascode_vsd_min_mv
+
+* frames, to 18 cycles past the third reset (tlong + 900 tclk)
+tran 0.2n 3.3u
+let vstart_charge = integ(vstart_run#branch)
+linearize v(ramp_run) v(ramp_rst_run) v(xrun.vbc) vstart_charge
+wrdata ramp_frames.txt v(ramp_run) v(ramp_rst_run) v(xrun.vbc) vstart_charge
 .endc
 .end

@@ -1,18 +1,55 @@
-* Coda-Ramp ramp source, cascoded PMOS current into a MIM capacitor with an NMOS reset
+* Coda-Ramp ramp source, cascoded PMOS current into a MIM capacitor with a steered reset
 .subckt ramp_source vdd vss vbp vbc ramp_rst vstart ramp
 
 * current source, one unit each
-xmsrc nsrc vbp vdd vdd sg13_lv_pmos w=20u l=4u ng=2        $ iref/4 against the four reference units, gm/ID 14 at 2.5 uA (tt table)
-xmcas ramp vbc nsrc vdd sg13_lv_pmos w=20u l=4u ng=2        $ equal to the reference cascode unit, so both mirror devices see one VSD
+xmsrc nsrc vbp vdd vdd sg13_lv_pmos w=20u l=4u ng=2   $ iref/4 against the four reference units, gm/ID 13 to 17, VSD at least 7 mV above VDsat
+xmcas ncas vbc nsrc vdd sg13_lv_pmos w=10u l=2u       $ equal to the reference cascode unit; a quarter of the gate of a 4 um device, so vbc settles within the reset
+
+* current steering
+* During reset the cascode drives a dump node held near the start level, so vstart carries no
+* ramp current and the cascode drain hardly moves at release. xmon closes before xmdump opens.
+xmon ncas rst_b ramp vss sg13_lv_nmos w=0.7u l=0.35u  $ 10 to 12 mV at 2.5 uA; at least 0.35 um for a low VT that carries the current up to 0.5 V at slow, small against gate leakage at fast
+xmdump ncas rst_d dump vss sg13_lv_nmos w=0.5u l=0.13u
+xmhold dump rst_d nhold vss sg13_lv_nmos w=0.5u l=0.13u  $ short channel: a long one leaks nA at 85 C with its gate low
+xrhold nhold vss vss rppd w=0.5u l=60u                   $ about 30 kOhm, so 2.5 uA holds the dump at 75 to 91 mV
+xcdump vdd dump vdd vdd sg13_lv_pmos w=2u l=2u           $ about 60 fF, keeps the switch charge at release from pulling the dump below vss
+
+* discharge, then short to vstart
+* The ramp is pulled towards vss for the first 15 ns of reset, so vstart only tops up the last
+* few tens of mV instead of taking the whole swing.
+xmdis1 ramp pulse ndis vss sg13_lv_nmos w=1u l=0.13u     $ stacked, so the pair leaks about 0.3 nA at 0.42 V at fast
+xmdis2 ndis pulse vss vss sg13_lv_nmos w=1u l=0.13u
+xmrst ramp late vstart vss sg13_lv_nmos w=1.5u l=0.13u   $ settles the ramp to 0.1 LSB within 30 ns of reset at every corner
+
+* reset timing
+* rst_b and rst_d order the steering switches. del rises 15 ns after reset, which ends the
+* discharge pulse and closes the vstart switch. On release late falls with rst_b.
+xi1p rst_b ramp_rst vdd vdd sg13_lv_pmos w=1u l=0.13u
+xi1n rst_b ramp_rst vss vss sg13_lv_nmos w=0.5u l=0.13u
+xi2p rst_d rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xi2n rst_d rst_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xd1p slow rst_d vdd vdd sg13_lv_pmos w=1u l=0.13u
+xd1n slow rst_d vss vss sg13_lv_nmos w=0.5u l=8u          $ weak pull-down, 15 ns into xd1c at every corner
+xd1c vss slow vss vss sg13_lv_nmos w=4u l=4u
+xd2p del slow vdd vdd sg13_lv_pmos w=1u l=0.13u
+xd2n del slow vss vss sg13_lv_nmos w=0.5u l=0.13u
+xd3p del_b del vdd vdd sg13_lv_pmos w=1u l=0.13u
+xd3n del_b del vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* pulse = nor(rst_b, del)
+xp1p np rst_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xp2p pulse del np vdd sg13_lv_pmos w=2u l=0.13u
+xp1n pulse rst_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xp2n pulse del vss vss sg13_lv_nmos w=0.5u l=0.13u
+
+* late = nor(rst_b, del_b)
+xl1p nl rst_b vdd vdd sg13_lv_pmos w=2u l=0.13u
+xl2p late del_b nl vdd sg13_lv_pmos w=2u l=0.13u
+xl1n late rst_b vss vss sg13_lv_nmos w=0.5u l=0.13u
+xl2n late del_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * ramp capacitor
-xcramp ramp vss cap_cmim w=47u l=47u                 $ 3.33 pF, 3.4 pF with the node loads for 0.74 V/us
+xcramp ramp vss cap_cmim w=47.7u l=47.7u   $ 3.41 pF, centres the full-scale count between slow and fast
 cw_ramp ramp vss 20f $ wire estimate
-
-* reset switch
-* Minimum length keeps the off-state leakage low at 85 C, since longer channels leak several nA
-* there. Even so it leaks 151 pA at 0.42 V at fast, which takes the output resistance from 1.74
-* to 0.85 GOhm.
-xmrst ramp ramp_rst vstart vss sg13_lv_nmos w=1.5u l=0.13u   $ settles the ramp to 0.1 LSB in under 20 ns at tt (conv run), against 40 ns
 
 .ends ramp_source

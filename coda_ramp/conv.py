@@ -22,8 +22,29 @@ STEP_TOLERANCE = 20e-6
 INPUT_LEVELS = (0.15, 0.25, 0.35)
 INPUT_TOLERANCE = 1e-3
 
-# The datasheet tells the user to discard the first two valid results after any change of test.
+# The datasheet tells the user to discard the first two valid results after any change of test, and the
+# first one after power-up, whose ramp starts before the bias has settled.
 DISCARD_AFTER_TEST_CHANGE = 2
+DISCARD_AFTER_POWER_UP = 1
+
+# The ramp is sampled once a cycle just before each rising clock edge, so the latch's kick on every
+# edge is the same in every sample. The controller releases the ramp four cycles before cycle 0.
+SAMPLE_BEFORE_EDGE = 0.25e-9
+COUNT_CYCLES = 256
+FRAME = 312 * CLOCK
+STRAIGHT_FROM = 10
+STRAIGHT_TO = 250
+SLOPE_WINDOW = 30
+
+# The preamp's input loading follows the ramp against the held level. The local slope sags from about
+# 40 cycles before the frame's own crossing, the crossing kicks the ramp, and after it the slope sits
+# higher, so the straightness with the crossing excluded uses only the cycles up to this many before it.
+CROSSING_GUARD = 40
+
+# Errors of the bias nodes that move the ramp slope by 0.01%: vbp through the gm/ID of 13 to 17 of the
+# mirror device, vbc through the mirror device's output conductance, without the reference's correction.
+VBP_ERROR = 6e-6
+VBC_ERROR = 0.3e-3
 
 
 @dataclass
@@ -126,6 +147,85 @@ def discard_after_changes(pairs, changes, count=DISCARD_AFTER_TEST_CHANGE):
     return [pair for index, pair in enumerate(pairs) if index not in dropped]
 
 
+def discard_after_power_up(pairs, releases, count=DISCARD_AFTER_POWER_UP):
+    """Drop the first count strobes after each rise of rst_n."""
+    dropped = set()
+    for release in releases:
+        later = [index for index, (strobe, _) in enumerate(pairs) if strobe.time > release]
+        dropped.update(later[:count])
+    return [pair for index, pair in enumerate(pairs) if index not in dropped]
+
+
+def count_edges(strobe_time, edges):
+    """Rising clock edges that start cycles 0 to 255 of the count ending at a strobe."""
+    before = edges[edges < strobe_time]
+    if before.size < COUNT_CYCLES + 1:
+        raise ValueError(f"the record holds no whole count before the strobe at {strobe_time * 1e9:.1f} ns")
+    return before[-COUNT_CYCLES - 1:-1]
+
+
+def ramp_samples(t, ramp, strobe_time, edges):
+    """The ramp just before the edge that starts each cycle of one count."""
+    return np.interp(count_edges(strobe_time, edges) - SAMPLE_BEFORE_EDGE, t, ramp)
+
+
+def slope_deviation(samples, start=STRAIGHT_FROM, stop=STRAIGHT_TO, window=SLOPE_WINDOW):
+    """Worst local slope over sliding windows against the mean slope from start to stop, in percent."""
+    samples = np.asarray(samples, float)
+    if stop >= samples.size or stop - start < 2 * window:
+        raise ValueError(f"cycles {start} to {stop} hold fewer than two windows of {window}")
+    mean = (samples[stop] - samples[start]) / (stop - start)
+    if mean <= 0:
+        raise ValueError("the ramp does not rise")
+    local = (samples[start + window:stop + 1] - samples[start:stop + 1 - window]) / window
+    return float(np.max(np.abs(local / mean - 1)) * 100)
+
+
+def crossing_cycle(samples, held):
+    """The first cycle at which the ramp stands above the held level."""
+    above = np.nonzero(np.asarray(samples) > held)[0]
+    return int(above[0]) if above.size else len(samples)
+
+
+def straightness(t, ramp, hold, strobe_time, edges):
+    """Deviation over cycles 10 to 250, deviation up to the guard before the crossing (None when too
+    short), and the first count step against the mean step."""
+    samples = ramp_samples(t, ramp, strobe_time, edges)
+    held = value_at(t, hold, count_edges(strobe_time, edges)[STRAIGHT_FROM])
+    whole = slope_deviation(samples)
+    stop = min(crossing_cycle(samples, held) - CROSSING_GUARD, STRAIGHT_TO)
+    before = slope_deviation(samples, stop=stop) if stop - STRAIGHT_FROM >= 2 * SLOPE_WINDOW else None
+    mean = (samples[STRAIGHT_TO] - samples[STRAIGHT_FROM]) / (STRAIGHT_TO - STRAIGHT_FROM)
+    return whole, before, (samples[1] - samples[0]) / mean
+
+
+def settle_time(t, node, count_starts, error):
+    """Time after which the node, sampled at every cycle of every count, stays within error of the last
+    count's sample at the same cycle; the first sample's time when it never leaves."""
+    grids = [start - SAMPLE_BEFORE_EDGE + np.arange(COUNT_CYCLES) * CLOCK for start in count_starts]
+    final = np.interp(grids[-1], t, node)
+    late = [grid[np.abs(np.interp(grid, t, node) - final) > error] for grid in grids]
+    outside = np.concatenate(late)
+    return float(outside.max() + CLOCK) if outside.size else float(grids[0][0])
+
+
+def frame_figures(t, vbc, vstart, charge, strobe_times, edges):
+    """Worst drift of vbc from cycle 0 to 250 of a count, the mean charge that the macro pushes into the
+    vstart source a frame, and the largest move of the vstart pin from its level at cycle 250."""
+    if len(strobe_times) < 2:
+        raise ValueError("the vstart charge needs two strobes, one whole frame apart")
+    drift, excursion = [], []
+    for strobe in strobe_times:
+        cycles = count_edges(strobe, edges)
+        drift.append(value_at(t, vbc, cycles[STRAIGHT_TO]) - value_at(t, vbc, cycles[0]))
+        level = value_at(t, vstart, cycles[STRAIGHT_TO])
+        frame = (t >= cycles[0]) & (t <= cycles[0] + FRAME)
+        excursion.append(float(np.max(np.abs(vstart[frame] - level))))
+    delivered = (value_at(t, charge, strobe_times[-1]) - value_at(t, charge, strobe_times[0]))
+    worst = drift[int(np.argmax(np.abs(drift)))]
+    return worst, delivered / (len(strobe_times) - 1), max(excursion)
+
+
 def code_error(count, vin, zs, fs):
     """Code error in corrected counts, with the test counts of the same corner."""
     span = fs - zs
@@ -171,36 +271,93 @@ def figures(conversions):
     return result
 
 
-def conversions_of(table):
-    """Every accepted conversion of a conv run, with the pin level live in its sample window."""
+def logic_threshold(table):
+    return float(np.max(column(table, "vdd"))) / 2
+
+
+def all_pairs(table):
+    """Every strobe of a run tied to its sample window."""
     t = column(table, "time")
-    threshold = float(np.mean(column(table, "vdd"))) / 2
+    threshold = logic_threshold(table)
     bits = [column(table, f"dout{index}") for index in range(8)]
     strobes = decode_strobes(t, column(table, "valid"), bits, column(table, "over"), threshold)
     if not strobes:
         raise ValueError("the run has no strobe")
     windows = sample_windows(t, column(table, "samp"), threshold)
-    pairs = tie_strobes(strobes, windows, t[-1])
+    return tie_strobes(strobes, windows, t[-1])
+
+
+def conversions_of(table):
+    """Every accepted conversion of a conv run, with the pin level live in its sample window."""
+    t = column(table, "time")
+    threshold = logic_threshold(table)
+    pairs = all_pairs(table)
     changes = test_changes(t, column(table, "test0"), column(table, "test1"), threshold)
+    releases = crossings(t, column(table, "rst_n"), threshold, "rise")
     pins = {"in": column(table, "vin_in"), "zs": column(table, "vzs_in"), "fs": column(table, "vfs_in")}
     sels = [column(table, name) for name in ("sel_in", "sel_zs", "sel_fs")]
     result = []
-    for strobe, window in discard_after_changes(pairs, changes):
+    for strobe, window in discard_after_changes(discard_after_power_up(pairs, releases), changes):
         source = selection(t, *sels, window, threshold)
         result.append(Conversion(strobe, source, held_level(t, pins[source], window)))
     return result
 
 
+def ramp_figures(table, conversions):
+    """Ramp straightness of the accepted conversions, and the bias settling after rst_n rises."""
+    t = column(table, "time")
+    threshold = logic_threshold(table)
+    edges = crossings(t, column(table, "clk"), threshold, "rise")
+    ramp, hold = column(table, "xadc.ramp"), column(table, "xadc.hold")
+    whole, before, first = [], [], []
+    for conversion in conversions:
+        result = straightness(t, ramp, hold, conversion.strobe.time, edges)
+        whole.append(result[0])
+        first.append(result[2])
+        if result[1] is not None:
+            before.append(result[1])
+    if not before:
+        raise ValueError("no accepted conversion has two slope windows before its crossing")
+    figures = {"ramp_slope_deviation_pct": max(before), "ramp_slope_deviation_all_pct": max(whole),
+               "ramp_first_step_ratio": first[int(np.argmax(np.abs(np.array(first) - 1)))]}
+
+    strobes = [strobe for strobe, _ in all_pairs(table)]
+    releases = crossings(t, column(table, "rst_n"), threshold, "rise")
+    if releases.size != 1:
+        raise ValueError(f"rst_n rises {releases.size} times, not once")
+    starts = [count_edges(strobe.time, edges)[0] for strobe in strobes]
+    vbc = settle_time(t, column(table, "xadc.xcore.vbc"), starts, VBC_ERROR)
+    vbp = settle_time(t, column(table, "xadc.xcore.vbp"), starts, VBP_ERROR)
+    settled = max(vbc, vbp)
+    figures.update(vbc_settle_ns=(vbc - releases[0]) * 1e9, vbp_settle_ns=(vbp - releases[0]) * 1e9,
+                   unsettled_results=sum(start < settled for start in starts),
+                   unsettled_kept=sum(count_edges(c.strobe.time, edges)[0] < settled for c in conversions))
+
+    # settled frames only, so that power-up takes no part
+    steady = [strobe.time for strobe, start in zip(strobes, starts) if start >= settled]
+    drift, charge, excursion = frame_figures(t, column(table, "xadc.xcore.vbc"), column(table, "vstart"),
+                                             column(table, "vstart_charge"), steady, edges)
+    figures.update(vbc_drift_mv=drift * 1e3, vstart_charge_fc=charge * 1e15, vstart_excursion_mv=excursion * 1e3)
+    return figures
+
+
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    path = argv[0] if argv else run_file("conv.txt")
-    conversions = conversions_of(read_table(path))
+    try:
+        table = read_table(argv[0] if argv else run_file("conv.txt"))
+        conversions = conversions_of(table)
+        result = figures(conversions)
+        result.update(ramp_figures(table, conversions))
+    except ValueError as error:
+        print(f"conv: {error}", file=sys.stderr)
+        return 1
     for conversion in conversions:
         print(f"{conversion.strobe.time * 1e9:9.1f} ns  {conversion.source:2s}  {conversion.level:.5f} V"
               f"  code {conversion.strobe.code}{'  over' if conversion.strobe.over else ''}", file=sys.stderr)
-    for name, value in figures(conversions).items():
+    for name, value in result.items():
         print(f"{name} = {value:.4f}" if isinstance(value, float) else f"{name} = {value}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

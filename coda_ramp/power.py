@@ -23,13 +23,18 @@ def frame_power_mw(t, vdd, energy, samp, frames=FRAMES):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
-    table = read_table(argv[0] if argv else run_file("power.txt"))
-    analog = frame_power_mw(column(table, "time"), column(table, "vdd_macro"), column(table, "energy"),
-                            column(table, "samp"))
+    try:
+        table = read_table(argv[0] if argv else run_file("power.txt"))
+        analog = frame_power_mw(column(table, "time"), column(table, "vdd_macro"), column(table, "energy"),
+                                column(table, "samp"))
+    except ValueError as error:
+        print(f"power: {error}", file=sys.stderr)
+        return 1
     print(f"analog_mw = {analog:.5f}")
     print("total_mw is not printed: it adds the routed controller's power report, and the controller is not "
           "routed yet", file=sys.stderr)
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

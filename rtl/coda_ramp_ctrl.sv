@@ -27,6 +27,7 @@ module coda_ramp_ctrl (
     localparam logic [8:0] SAMPLE_ON = 9'd258;
     localparam logic [8:0] SAMPLE_OFF = 9'd300;
     localparam logic [8:0] LAST_CYCLE = 9'd311;
+    localparam logic [8:0] RAMP_START = 9'd307;   // ramp released four cycles before cycle 0
 
     // reset release
     logic reset_meta_n, reset_n;
@@ -86,7 +87,7 @@ module coda_ramp_ctrl (
             else if (cycle == SAMPLE_OFF - 1) samp <= 1'b0;
 
             if (cycle == LAST_COUNT)          ramp_rst <= 1'b1;
-            else if (cycle == LAST_CYCLE)     ramp_rst <= 1'b0;
+            else if (cycle == RAMP_START)     ramp_rst <= 1'b0;
 
             if (cycle == RESULT - 1)          sel <= selection(test_first);
             else if (leaving)                 sel <= selection(test_second);

@@ -58,6 +58,10 @@ def test_too_few_frames_fail():
         power.frame_power_mw(t, vdd, energy, samp)
 
 
-def test_missing_file_fails(tmp_path):
-    with pytest.raises(ValueError):
-        power.main([str(tmp_path / "power.txt")])
+def test_main_prints_one_line_on_a_missing_or_garbled_file(tmp_path, capsys):
+    assert power.main([str(tmp_path / "power.txt")]) != 0
+    path = tmp_path / "garbled.txt"
+    path.write_text("time v(vdd_macro) energy v(samp)\n0 1.2 0 0\n1e-9 1.2 nan 0\n")
+    assert power.main([str(path)]) != 0
+    lines = capsys.readouterr().err.splitlines()
+    assert len(lines) == 2 and all(line.startswith("power: ") for line in lines)

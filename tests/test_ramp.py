@@ -69,6 +69,7 @@ def test_main_prints_figures(tmp_path, monkeypatch, capsys):
     voltage, current = sweep(resistance=0.8e9)
     rows = "\n".join(f"{v:.6e} {v:.6e} {i:.9e}" for v, i in zip(voltage, current))
     write_run(tmp_path, "v-sweep v(ramp) iramp\n" + rows + "\n", monkeypatch)
+    write_frames(tmp_path)
     assert ramp.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["output_resistance_gohm"]) == pytest.approx(0.8, rel=1e-3)
@@ -89,3 +90,92 @@ def test_main_fails_on_missing_garbled_or_columnless_input(tmp_path, monkeypatch
 
     monkeypatch.delenv("SIGNOFF_DIR")
     assert ramp.main() != 0
+
+
+# frames after a long reset
+
+CLOCK = 2e-9
+TLONG = 1.5e-6
+STEP = 1.48e-3
+
+
+def frames(first_gain=1.0, bump=(None, None), settle_tau=5e-9, kick=4e-3, kick_tau=20e-9, charge=-140e-15):
+    """Three frames as in the bench: releases at TLONG + 0, 312 and 624 cycles, resets 260 cycles after each."""
+    t = np.arange(0, 3.3e-6, 0.2e-9)
+    releases = TLONG + np.array([0, 312, 624]) * CLOCK
+    closes = releases + 260 * CLOCK
+    reset = np.full(t.size, 1.2)
+    ramp = np.full(t.size, 0.08)
+    vbc = np.full(t.size, 0.54)
+    stored = np.zeros(t.size)
+    for k, (release, close) in enumerate(zip(releases, closes)):
+        running = (t >= release) & (t < close)
+        reset[running] = 0.0
+        cycles = (t[running] - release) / CLOCK
+        gain = np.full(cycles.size, first_gain if k == 0 else 1.0)
+        if bump[0] == k:
+            gain[(cycles >= 100) & (cycles < 130)] *= 1 + bump[1]
+        ramp[running] = 0.08 + STEP * np.concatenate(([0.0], np.cumsum(gain[:-1] * np.diff(cycles))))
+        top = ramp[running][-1]
+        after = t >= close
+        ramp[after] = 0.08 + (top - 0.08) * np.exp(-(t[after] - close) / settle_tau)
+        vbc[after] = 0.54 - kick * np.exp(-(t[after] - close) / kick_tau)
+        stored[after] += charge
+    return t, ramp, reset, vbc, stored
+
+
+def test_frame_figures_read_known_settling_and_charge():
+    figures = ramp.frame_figures(*frames())
+    assert figures["vbc_kick_mv"] == pytest.approx(4.0, rel=2e-2)
+    assert figures["vbc_recovery_ns"] == pytest.approx(20 * np.log(4.0 / 0.1), abs=0.3)
+    assert figures["vbc_release_error_mv"] == pytest.approx(-4.0 * np.exp(-52 * 2 / 20), rel=1e-2)
+    top = 0.08 + STEP * 259
+    assert figures["reset_settle_ns"] == pytest.approx(5 * np.log((top - 0.08) / 0.15e-3), abs=0.3)
+    assert figures["vstart_charge_fc"] == pytest.approx(-140, rel=1e-6)
+    assert figures["slope_deviation_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["first_step_ratio"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_first_frame_slope_has_its_sign():
+    assert ramp.frame_figures(*frames(first_gain=0.996))["first_frame_slope_pct"] == pytest.approx(-0.4, rel=1e-3)
+    assert ramp.frame_figures(*frames(first_gain=1.002))["first_frame_slope_pct"] == pytest.approx(0.2, rel=1e-3)
+
+
+def test_slope_deviation_takes_the_worse_of_the_two_steady_frames():
+    for frame in (1, 2):
+        figures = ramp.frame_figures(*frames(bump=(frame, 0.004)))
+        assert 0.3 < figures["slope_deviation_pct"] < 0.4
+    assert ramp.frame_figures(*frames(bump=(0, 0.004)))["slope_deviation_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_frame_figures_need_three_frames():
+    t, ramp_run, reset, vbc, stored = frames()
+    short = t < TLONG + 500 * CLOCK
+    with pytest.raises(ValueError, match="three frames"):
+        ramp.frame_figures(t[short], ramp_run[short], reset[short], vbc[short], stored[short])
+
+
+def test_main_fails_on_missing_frames(tmp_path, monkeypatch, capsys):
+    voltage, current = sweep()
+    rows = "\n".join(f"{v:.6e} {v:.6e} {i:.9e}" for v, i in zip(voltage, current))
+    write_run(tmp_path, "v-sweep v(ramp) iramp\n" + rows + "\n", monkeypatch)
+    assert ramp.main() != 0
+    assert capsys.readouterr().err.startswith("ramp: ")
+
+
+def write_frames(folder):
+    t, ramp_run, reset, vbc, stored = frames()
+    lines = "\n".join(f"{a:.6e} {b:.9e} {c:.6e} {d:.9e} {e:.6e}" for a, b, c, d, e in
+                      zip(t, ramp_run, reset, vbc, stored))
+    (folder / "ramp_frames.txt").write_text("time v(ramp_run) v(ramp_rst_run) v(xrun.vbc) vstart_charge\n" + lines)
+
+
+def test_main_prints_sweep_and_frame_figures(tmp_path, monkeypatch, capsys):
+    voltage, current = sweep(resistance=0.8e9)
+    rows = "\n".join(f"{v:.6e} {v:.6e} {i:.9e}" for v, i in zip(voltage, current))
+    write_run(tmp_path, "v-sweep v(ramp) iramp\n" + rows + "\n", monkeypatch)
+    write_frames(tmp_path)
+    assert ramp.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["vstart_charge_fc"]) == pytest.approx(-140, rel=1e-3)
+    assert float(printed["vbc_kick_mv"]) == pytest.approx(4.0, rel=2e-2)

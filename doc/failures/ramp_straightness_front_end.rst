@@ -1,0 +1,20 @@
+Ramp straightness in the whole circuit
+======================================
+
+conv measures the straightness of each accepted ramp as the worst 30-cycle local slope between
+cycles 10 and 250 against the ramp's own mean slope, with the ramp sampled 0.25 ns before every
+rising clock edge. The target is 0.1%. conv at typical reads 0.387%, and 0.360% with each frame cut
+40 cycles before its own crossing. The first circuit read 0.31 to 0.40% over its frames at typical
+with the same definition.
+
+The ramp core is not the cause. With the preamp held below the ramp, so that its input stays on one
+side, the ramp bench reads 0.064 to 0.070% at tt, slow and fast, and a trial deck with the preamp input
+moved off the ramp reads 0.02 to 0.05%. In conv the local slope follows the preamp state. It is 0.4% low over the
+first 20 cycles when a high level is held (the ramp-side input in triode), sags by 0.3 to 0.4% over
+the 40 cycles before the frame's own crossing, and settles 0.15 to 0.25% higher after it, when the
+ramp-side input has turned off. With about 3.4 pF on the ramp, 0.3% is 10 fF of input capacitance.
+
+For that reason the figure with the crossing excluded keeps only the cycles up to 40 before each
+frame's crossing. The slope after the crossing does not take part in that frame's code. Zero-scale
+and 0.15 V frames leave too few cycles and take no part. The target stays open until the comparator
+front end loads the ramp with a constant capacitance, which is being reworked.
