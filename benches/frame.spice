@@ -16,7 +16,7 @@
 
 * supply, clock and reference
 * Supply and reference current rise together from zero over tramp, and the clock starts once
-* they are up, so the phase of the clock edges does not depend on tramp.
+* they are up. tramp must be a whole number of clock periods, so that the edges keep their phase.
 vsupply vdd 0 pwl(0 0 {tramp} {vdd})
 vclk clk_src 0 pulse(0 {vdd} {tramp+0.95n} 100p 100p 0.9n 2n)
 rclk clk_src clk 50

@@ -9,7 +9,9 @@ earliest a user can release it. The count of the first result starts about 120 n
 The bias settles through the reference loop on vbp, which carries the gates of the mirror units, the
 feeds and the follower and a 1.3 pF decoupling device. conv reads the time after rst_n from which every cycle of every count lies within the error
 that moves the slope by 0.01% (6 uV on vbp, 0.3 mV on vbc). At typical that is 403 ns for vbp and
-237 ns for vbc, so the first result is unsettled (unsettled_results = 1) and the second is not. The
+237 ns for vbc, 359 and 247 ns at slow and 419 and 173 ns at fast, so the first result is unsettled (unsettled_results = 1)
+and the second is not. The first circuit in the same bench took 987 and 893 ns at typical, because
+of its slow vbc (doc/failures/ramp_reset_kick_vbc.rst), and its first two results were unsettled. The
 bias does not depend on en or on rst_n, and the ramp bench shows that the first count after a 1.5 us
 reset has a slope within 0.007 to 0.011% of the later ones at tt, slow and fast.
 

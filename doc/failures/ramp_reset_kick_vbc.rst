@@ -15,7 +15,8 @@ We shrank the cascode units in the reference and the ramp source to 10 x 2 um, a
 removed the decoupling device, and doubled the diode leg to 2.6 to 3.1 uA with two feed and two sink
 units. The kick is now 4.0 to 4.3 mV, because the gate is lighter, but it decays with about 16 ns.
 The ramp bench reads vbc within 0.07 to 0.18 mV of its late-count value at release (was 1.6 to
-2.0 mV), and conv at typical reads a drift of 0.14 mV from cycle 0 to 250 (was 1.76 mV). All
+2.0 mV), and conv reads a drift of 0.14, 0.16 and 0.19 mV from cycle 0 to 250 at tt, slow and fast (was
+1.76 mV at tt). All
 figures are from `signoff sim` on the schematic at tt, slow and fast.
 
 The shorter cascode channel halves its intrinsic gain. The ramp bench reads an output resistance of

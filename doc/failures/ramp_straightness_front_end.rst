@@ -3,9 +3,9 @@ Ramp straightness in the whole circuit
 
 conv measures the straightness of each accepted ramp as the worst 30-cycle local slope between
 cycles 10 and 250 against the ramp's own mean slope, with the ramp sampled 0.25 ns before every
-rising clock edge. The target is 0.1%. conv at typical reads 0.387%, and 0.360% with each frame cut
-40 cycles before its own crossing. The first circuit read 0.31 to 0.40% over its frames at typical
-with the same definition.
+rising clock edge. The target is 0.1%. conv reads 0.387%, 0.520% and 0.234% at tt, slow and fast,
+and 0.360%, 0.447% and 0.240% with each frame cut 40 cycles before its own crossing. The first circuit, run in the same
+bench at typical, read 0.402% and 0.366%.
 
 The ramp core is not the cause. With the preamp held below the ramp, so that its input stays on one
 side, the ramp bench reads 0.064 to 0.070% at tt, slow and fast, and a trial deck with the preamp input

@@ -3,8 +3,8 @@ Ramp current and charge into the vstart pin
 
 In the first circuit the reset switch tied the ramp straight to vstart for the 56 cycles of reset.
 The pin sank the whole ramp current and took the charge of the ramp capacitor at each reset, 1578 to
-1590 fC a frame into the 0.08 V source in the ramp bench, and the review read a spike of about
-35 mV behind its 100 ohm in conv.
+1590 fC a frame into the 0.08 V source in the ramp bench, and conv at typical read 1585 fC a frame
+and a move of the pin of 33.9 mV behind its 100 ohm.
 
 The cascode now drives the ramp through a small NMOS (xmon) that opens at reset, while a second
 switch takes the current into a dump node held near the start level by a 30 kOhm rppd resistor. For
@@ -12,10 +12,12 @@ the first 15 ns of reset a stacked NMOS pair pulls the ramp towards vss, and onl
 switch connect it to vstart, which tops up the last few tens of mV. The timing comes from one slow
 inverter inside the ramp source, so ramp_core keeps its ports. The ramp bench now reads -185, -137
 and +54 fC a frame at fast, tt and slow, no ramp current while reset holds, and a settling of the
-ramp to 0.1 LSB within 26 to 29 ns of the reset edge (15 to 26 ns before). conv at typical reads
--137 fC a frame and a largest move of the pin of 6.1 mV.
+ramp to 0.1 LSB within 26 to 29 ns of the reset edge (15 to 26 ns before). conv reads -137 fC a
+frame and a largest move of the pin of 6.1 mV at typical, +54 fC and 1.7 mV at slow, and -186 fC and
+8.5 mV at fast.
 
 The full-scale count then had to be centred. The early release (doc/failures/ramp_release_before_count.rst)
 takes four counts off every count, which would have left 191.5 at fast against a limit of 190. The
 ramp capacitor grew from 47 to 47.7 um a side (3.31 to 3.41 pF), estimated from the first circuit's
-counts (239 at slow, 195.5 at fast) to put slow and fast the same distance inside the window.
+counts (239 at slow, 195.5 at fast) to put slow and fast the same distance inside the window. conv
+now reads 243.25 at slow, 220.5 at typical and 197.75 at fast, 6.75 and 7.75 counts inside.
