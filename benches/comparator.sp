@@ -31,17 +31,23 @@ xlat vdd 0 clk pout pnout cmp latch
 xflop q qn clk cmp vdd vdd 0 sg13g2_dfrbp_1
 .ic v(ramp)=0.08
 
+* preamp at balance, which gives the output common mode for the latch alone
+vddc vddc 0 {vdd}
+vcm_in cm_in 0 0.25
+ibn_cm ibn_cm 0 10u
+rbn_cm ibn_cm 0 10meg
+xpre_cm vddc 0 cm_in cm_in ibn_cm cm_p cm_n preamp
+
 * latch alone, a differential ramp from -100 mV to 100 mV and back around the preamp's output common mode
 * The ramp is wide enough to find a latch offset of several times its sigma, and its 1.8 mV a clock
-* is under 0.4 mV at the preamp input. The common mode is set from the operating point of the comparator
-* before the transient, and each input sees about the preamp's output resistance (55 kOhm with its loads
-* at tt) and the capacitance of its own devices and wire.
+* is under 0.2 mV at the preamp input. Each input sees about the preamp's differential output
+* resistance (27 kOhm at tt) and the capacitance of its own devices and wire.
 vddl vddl 0 {vdd}
 vcm_lo cm_lo 0 0.35
 vdp_lo dp_lo cm_lo pwl(0 -50m 4n -50m 224n 50m 444n -50m)
 vdn_lo cm_lo dn_lo pwl(0 -50m 4n -50m 224n 50m 444n -50m)
-rdp_lo dp_lo inp_lo 55k
-rdn_lo dn_lo inn_lo 55k
+rdp_lo dp_lo inp_lo 27k
+rdn_lo dn_lo inn_lo 27k
 cdp_lo inp_lo 0 25f
 cdn_lo inn_lo 0 25f
 xlat_lo vddl 0 clk inp_lo inn_lo cmp_lo latch
@@ -49,7 +55,7 @@ xflop_lo q_lo qn_lo clk cmp_lo vdd vdd 0 sg13g2_dfrbp_1
 
 .control
 op
-let preamp_cm_v = (v(pout) + v(pnout)) / 2
+let preamp_cm_v = (v(cm_p) + v(cm_n)) / 2
 print preamp_cm_v
 alter vcm_lo dc = preamp_cm_v
 

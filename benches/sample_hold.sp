@@ -1,4 +1,4 @@
-* Coda-Ramp sample_hold bench: track settling, pedestal, droop, hold drift, switch overdrive and mux resistance
+* Coda-Ramp sample_hold bench: track settling, pedestal, droop, hold drift and its bow, switch overdrive and mux resistance
 .options method=gear reltol=1e-4
 
 * supply and shared pins
@@ -70,12 +70,21 @@ xcopy_dh vdd src_dh ramp_idle hold_dh samp_in vzs vfs sel_in sel_zs sel_fs held_
 vin_dl src_dl 0 pwl(0 0.1 106n 0.1 106.1n 0.4)
 xcopy_dl vdd src_dl ramp_idle hold_dl samp_in vzs vfs sel_in sel_zs sel_fs held_copy
 
-* drift copies, the preamp's inp driven by the ramp
-vin_rh src_rh 0 0.4
-xcopy_rh vdd src_rh ramp hold_rh samp_in vzs vfs sel_in sel_zs sel_fs held_copy
-
-vin_rl src_rl 0 0.25
-xcopy_rl vdd src_rl ramp hold_rl samp_in vzs vfs sel_in sel_zs sel_fs held_copy
+* drift copies at seven held levels, the preamp's inp driven by the ramp
+vin_r10 src_r10 0 0.1
+xcopy_r10 vdd src_r10 ramp hold_r10 samp_in vzs vfs sel_in sel_zs sel_fs held_copy
+vin_r15 src_r15 0 0.15
+xcopy_r15 vdd src_r15 ramp hold_r15 samp_in vzs vfs sel_in sel_zs sel_fs held_copy
+vin_r20 src_r20 0 0.2
+xcopy_r20 vdd src_r20 ramp hold_r20 samp_in vzs vfs sel_in sel_zs sel_fs held_copy
+vin_r25 src_r25 0 0.25
+xcopy_r25 vdd src_r25 ramp hold_r25 samp_in vzs vfs sel_in sel_zs sel_fs held_copy
+vin_r30 src_r30 0 0.3
+xcopy_r30 vdd src_r30 ramp hold_r30 samp_in vzs vfs sel_in sel_zs sel_fs held_copy
+vin_r35 src_r35 0 0.35
+xcopy_r35 vdd src_r35 ramp hold_r35 samp_in vzs vfs sel_in sel_zs sel_fs held_copy
+vin_r40 src_r40 0 0.4
+xcopy_r40 vdd src_r40 ramp hold_r40 samp_in vzs vfs sel_in sel_zs sel_fs held_copy
 
 * mux resistance copies, one switch on in each, 10 uA drawn at 0.4 V
 vin_r src_r 0 0.4
@@ -88,13 +97,15 @@ imux_rf mux_rf 0 10u
 
 * every hold node starts at 0.1 V, as after a 0.1 V sample
 .ic v(hold_p10)=0.1 v(hold_p15)=0.1 v(hold_p20)=0.1 v(hold_p25)=0.1 v(hold_p30)=0.1 v(hold_p35)=0.1
-.ic v(hold_p40)=0.1 v(hold_dh)=0.1 v(hold_dl)=0.1 v(hold_rh)=0.1 v(hold_rl)=0.1
+.ic v(hold_p40)=0.1 v(hold_dh)=0.1 v(hold_dl)=0.1 v(hold_r10)=0.1 v(hold_r15)=0.1 v(hold_r20)=0.1
+.ic v(hold_r25)=0.1 v(hold_r30)=0.1 v(hold_r35)=0.1 v(hold_r40)=0.1
 
 .tran 0.1n 660n
 .control
 save samp_in src_p10 src_p15 src_p20 src_p25 src_p30 src_p35 src_p40 src_dh src_dl ramp
 save mux_ri mux_rz mux_rf @n.xcopy_p40.xsh.xsn.nsg13_lv_nmos[vgs] @n.xcopy_p40.xsh.xsn.nsg13_lv_nmos[vth]
-save hold_p10 hold_p15 hold_p20 hold_p25 hold_p30 hold_p35 hold_p40 hold_dh hold_dl hold_rh hold_rl
+save hold_p10 hold_p15 hold_p20 hold_p25 hold_p30 hold_p35 hold_p40 hold_dh hold_dl
+save hold_r10 hold_r15 hold_r20 hold_r25 hold_r30 hold_r35 hold_r40
 run
 
 * switch figures late in the track window, with the 0.4 V copy settled
@@ -110,6 +121,7 @@ let mux_fs_ohm = (0.4 - mux_fs_v) / 10u
 print switch_overdrive_mv mux_in_ohm mux_zs_ohm mux_fs_ohm
 set wr_singlescale
 set wr_vecnames
-wrdata sample_hold.txt v(samp_in) v(src_p10) v(src_p15) v(src_p20) v(src_p25) v(src_p30) v(src_p35) v(src_p40) v(src_dh) v(src_dl) v(ramp) v(hold_p10) v(hold_p15) v(hold_p20) v(hold_p25) v(hold_p30) v(hold_p35) v(hold_p40) v(hold_dh) v(hold_dl) v(hold_rh) v(hold_rl)
+wrdata sample_hold.txt v(samp_in) v(src_p10) v(src_p15) v(src_p20) v(src_p25) v(src_p30) v(src_p35) v(src_p40) v(src_dh) v(src_dl) v(ramp) v(hold_p10) v(hold_p15) v(hold_p20) v(hold_p25) v(hold_p30) v(hold_p35) v(hold_p40) v(hold_dh) v(hold_dl)
++ v(hold_r10) v(hold_r15) v(hold_r20) v(hold_r25) v(hold_r30) v(hold_r35) v(hold_r40)
 .endc
 .end

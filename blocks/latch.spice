@@ -22,7 +22,7 @@ xmrst2 mid2 clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
 * mismatch then reached the input almost six times over.
 xmpre1 out1 mid1 vdd vdd sg13_lv_pmos w=3u l=0.13u      $ NMOS pair share of the offset a quarter of that at 1 um
 xmpre2 out2 mid2 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmlp1 out1 out2 vdd vdd sg13_lv_pmos w=2u l=0.13u       $ 1 mV resolved to cmp in 0.88 ns at slow
+xmlp1 out1 out2 vdd vdd sg13_lv_pmos w=2u l=0.13u       $ equal in width to the NMOS pair
 xmlp2 out2 out1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmln1 out1 out2 tail2 vss sg13_lv_nmos w=2u l=0.5u     $ 1 um2 and little short-channel roll-off, a lower VT at slow
 xmln2 out2 out1 tail2 vss sg13_lv_nmos w=2u l=0.5u
@@ -39,12 +39,19 @@ xmon2 reset out1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 * set-reset output, both inputs rest low
 xmsp1 nor1 reset vdd vdd sg13_lv_pmos w=2u l=0.13u      $ two in series pull cmp up against the flop and wire
 xmsp2 cmp cmpb nor1 vdd sg13_lv_pmos w=2u l=0.13u
-xmsn1 cmp reset vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmsn2 cmp cmpb vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmsn1 cmp reset vss vss sg13_lv_nmos w=1u l=0.13u       $ the falling side sets the rising delay of the other output
+xmsn2 cmp cmpb vss vss sg13_lv_nmos w=1u l=0.13u
 xmsp3 nor2 set vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmsp4 cmpb cmp nor2 vdd sg13_lv_pmos w=2u l=0.13u
-xmsn3 cmpb set vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmsn4 cmpb cmp vss vss sg13_lv_nmos w=0.5u l=0.13u
+xmsn3 cmpb set vss vss sg13_lv_nmos w=1u l=0.13u
+xmsn4 cmpb cmp vss vss sg13_lv_nmos w=1u l=0.13u
+
+* rising-edge assist
+* A rising output of the set-reset stage would otherwise wait for the other side to fall first.
+* Each device pulls its output up as soon as the regenerating node falls, and is off again
+* once out1 and out2 are precharged. The pair is symmetric, so out1 and out2 see equal loads.
+xmfp1 cmp out2 vdd vdd sg13_lv_pmos w=1u l=0.13u         $ cmp 0.83 ns after the clock at slow in the comparator bench, against 0.92 ns without
+xmfp2 cmpb out1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * route to the controller
 cw_cmp cmp vss 10f $ wire estimate

@@ -1,24 +1,39 @@
-* Coda-Ramp comparator preamplifier, PMOS input pair with resistive common-mode loads
+* Coda-Ramp comparator preamplifier, PMOS followers, NMOS pair and a folded output stage
 .subckt preamp vdd vss inp inn ibn outp outn
 
-* tail mirror, 10 uA in and out
-xmbias ibn ibn vdd vdd sg13_lv_pmos w=30u l=1u ng=2   $ gm/ID 17 at slow, VSD sat about 0.12 V
-xmtail tail ibn vdd vdd sg13_lv_pmos w=30u l=1u ng=2
+* bias from the 10 uA into ibn
+xmbias ibn ibn vdd vdd sg13_lv_pmos w=30u l=1u ng=2     $ gm/ID 15 to 20; the follower sources repeat its 15 um fingers
+xmfs1 fp ibn vdd vdd sg13_lv_pmos w=30u l=1u ng=2       $ 10 uA a follower, still saturated with the ramp at 0.42 V at slow
+xmfs2 fn ibn vdd vdd sg13_lv_pmos w=30u l=1u ng=2
+xmnleg nbias ibn vdd vdd sg13_lv_pmos w=7.5u l=1u       $ 2.7 uA into the NMOS diode
+xmnd nbias nbias vss vss sg13_lv_nmos w=2u l=1u
+xmtail tail nbias vss vss sg13_lv_nmos w=20u l=1u ng=10 $ 22 to 29 uA, still saturated with both inputs near 0.1 V, where the tail is 0.14 V at slow
 
-* input pair
-* The held input sees this gate, and the tail follows the ramp up to the crossing, so the gate
-* area sets how far the hold node is pulled. 10 uA keeps it at 4 um2 a side.
-* Each device sits in its own well tied to the tail, so body effect adds nothing to VSG.
-xmin1 outn inp tail tail sg13_lv_pmos w=14u l=0.3u ng=2   $ 0.7 uA/um with the whole tail: VSG 0.51 V at slow leaves the tail 0.15 V at 0.42 V
-xmin2 outp inn tail tail sg13_lv_pmos w=14u l=0.3u ng=2   $ gm/ID 22 at balance, tt table
+* input followers
+* The held node sees only a follower gate whose source, drain and well never move while the
+* sample is held, so the moving tail of the pair below cannot pull charge from it. Each well is
+* tied to its own source, which keeps the follower gain at 0.99 and the two shifts equal.
+xmf1 vss inp fp fp sg13_lv_pmos w=10u l=0.5u    $ VSG 0.37 to 0.53 V, above the pair's VGS, so the pair tail stays at 0.14 V or more with both inputs near 0.1 V
+xmf2 vss inn fn fn sg13_lv_pmos w=10u l=0.5u
 
-* loads
-* The resistors set the differential gain and carry no current, so the load gates sit at
-* the output common mode, one VGS above vss, which a PMOS-input latch takes well.
-xmload1 outn cm vss vss sg13_lv_nmos w=6u l=2u   $ gm/ID 19 at 5 uA, VGS 0.29 V at tt
-xmload2 outp cm vss vss sg13_lv_nmos w=6u l=2u
-xrload1 outn cm vss rppd w=0.5u l=144u   $ about 75 kOhm, gain near 6 with a time constant near 2 ns at tt; rppd moves about 10% over corners
-xrload2 outp cm vss rppd w=0.5u l=144u
+* NMOS pair with diode loads and a cross-coupled pair at 0.75 of their width
+* The diodes hold dp and dn within one PMOS VSG of vdd whatever the input difference.
+xmn1 dp fp tail vss sg13_lv_nmos w=4u l=0.3u ng=2    $ gm/ID 14 to 20, small gate area on the follower outputs
+xmn2 dn fn tail vss sg13_lv_nmos w=4u l=0.3u ng=2
+xmpd1 dp dp vdd vdd sg13_lv_pmos w=4u l=0.13u        $ minimum length, to keep the load capacitance on dp and dn low
+xmpd2 dn dn vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmpx1 dp dn vdd vdd sg13_lv_pmos w=3u l=0.13u      $ ratio 0.75: gain 3.6 to 3.8 from this stage, short of latching with mismatch
+xmpx2 dn dp vdd vdd sg13_lv_pmos w=3u l=0.13u
+
+* folded output stage
+* A second pair of loads takes the latch kick, so it does not reach dp, dn or the inputs, and
+* the outputs sit one NMOS VGS above vss, low enough for the PMOS-input latch.
+xmo1 outp dp vdd vdd sg13_lv_pmos w=4u l=0.13u       $ mirrors its diode load, 7 to 13 uA a side
+xmo2 outn dn vdd vdd sg13_lv_pmos w=4u l=0.13u
+xmod1 outp outp vss vss sg13_lv_nmos w=2u l=0.2u     $ output common mode 0.33 V at fast to 0.49 V at slow
+xmod2 outn outn vss vss sg13_lv_nmos w=2u l=0.2u
+xmox1 outp outn vss vss sg13_lv_nmos w=1.4u l=0.2u   $ ratio 0.7: gain about 3 from this stage
+xmox2 outn outp vss vss sg13_lv_nmos w=1.4u l=0.2u
 
 * route to the latch
 cw_outp outp vss 5f $ wire estimate

@@ -1,5 +1,7 @@
 """Figures of the comparator bench: delay against the held level, preamp gain and latch offset."""
 
+import sys
+
 import numpy as np
 
 from coda_ramp import waves
@@ -164,10 +166,15 @@ def figures(table):
 
 
 def main():
-    table = waves.read_table(waves.run_file("comparator.txt"))
-    for name, value in figures(table).items():
+    try:
+        found = figures(waves.read_table(waves.run_file("comparator.txt")))
+    except ValueError as error:
+        print(f"comparator: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -1,5 +1,7 @@
 """Figures of the sample_hold bench: settling, pedestal, droop and hold drift."""
 
+import sys
+
 import numpy as np
 
 from coda_ramp import waves
@@ -11,7 +13,7 @@ RAMP_SWING = 0.46 - RAMP_START
 PEDESTAL_COPIES = ("p10", "p15", "p20", "p25", "p30", "p35", "p40")
 SETTLE_COPY = "p40"
 DROOP_COPIES = ("dh", "dl")
-DRIFT_COPIES = ("rh", "rl")
+DRIFT_COPIES = ("r10", "r15", "r20", "r25", "r30", "r35", "r40")
 
 # The hold node has settled from the gate edges long before this, and the ramp has not yet started.
 PEDESTAL_DELAY = 20e-9
@@ -47,9 +49,9 @@ def pedestals(table, copies, opened, delay=PEDESTAL_DELAY):
 
 
 def nonlinear_part(levels, steps):
-    """Largest distance of the pedestals from their best straight line."""
+    """Largest distance of a set of steps from their best straight line over the levels."""
     if len(levels) < 3:
-        raise ValueError("a straight line through fewer than three pedestals leaves nothing to judge")
+        raise ValueError("a straight line through fewer than three points leaves nothing to judge")
     slope, offset = np.polyfit(levels, steps, 1)
     return float(np.max(np.abs(steps - (slope * levels + offset))))
 
@@ -69,31 +71,54 @@ def droop(table, copies, opened, start=DROOP_START, span=DROOP_SPAN):
     return worst
 
 
-def hold_drift(table, copies, opened, delay=PEDESTAL_DELAY):
-    """Worst hold shift between delay after opening and the ramp crossing, as a share of the ramp swing."""
+def drift_shifts(table, copies, opened, delay=PEDESTAL_DELAY):
+    """Held level and hold shift at the ramp crossing for each copy, from delay after opening."""
     time, ramp = table["time"], waves.column(table, "ramp")
-    worst = 0.0
+    levels, shifts = [], []
     for copy in copies:
         hold = waves.column(table, f"hold_{copy}")
         reference = waves.value_at(time, hold, opened + delay)
         crossing = waves.first_crossing(time, ramp - hold, 0.0, "rise", after=opened + delay)
-        worst = max(worst, abs(waves.value_at(time, hold, crossing) - reference) / RAMP_SWING)
-    return worst
+        levels.append(reference)
+        shifts.append(waves.value_at(time, hold, crossing) - reference)
+    return np.array(levels), np.array(shifts)
+
+
+def hold_drift(table, copies, opened, delay=PEDESTAL_DELAY):
+    """Worst hold shift between delay after opening and the ramp crossing, as a share of the ramp swing."""
+    _, shifts = drift_shifts(table, copies, opened, delay)
+    return float(np.max(np.abs(shifts))) / RAMP_SWING
+
+
+def figures(table):
+    """Every figure of the bench, by name."""
+    closed, opened = sample_window(table)
+    levels, steps = pedestals(table, PEDESTAL_COPIES, opened)
+    result = {"window_ns": (opened - closed) * 1e9,
+              "settle_error_lsb": settle_error_lsb(table, SETTLE_COPY, opened)}
+    for level, step in zip(levels, steps):
+        result[f"pedestal_{level * 1e3:.0f}mv_mv"] = step * 1e3
+    result["pedestal_mv"] = float(np.max(np.abs(steps))) * 1e3
+    result["pedestal_nonlinear_lsb"] = nonlinear_part(levels, steps) / LSB
+    result["droop_lsb"] = droop(table, DROOP_COPIES, opened) / LSB
+    drift_levels, shifts = drift_shifts(table, DRIFT_COPIES, opened)
+    for copy, shift in zip(DRIFT_COPIES, shifts):
+        result[f"hold_drift_{copy[1:]}0mv_mv"] = shift * 1e3
+    result["hold_drift_pct"] = float(np.max(np.abs(shifts))) / RAMP_SWING * 100
+    result["hold_drift_nonlinear_lsb"] = nonlinear_part(drift_levels, shifts) / LSB
+    return result
 
 
 def main():
-    table = waves.read_table(waves.run_file("sample_hold.txt"))
-    closed, opened = sample_window(table)
-    levels, steps = pedestals(table, PEDESTAL_COPIES, opened)
-    print(f"window_ns = {(opened - closed) * 1e9:.3f}")
-    print(f"settle_error_lsb = {settle_error_lsb(table, SETTLE_COPY, opened):.4f}")
-    for level, step in zip(levels, steps):
-        print(f"pedestal_{level * 1e3:.0f}mv_mv = {step * 1e3:.4f}")
-    print(f"pedestal_mv = {float(np.max(np.abs(steps))) * 1e3:.4f}")
-    print(f"pedestal_nonlinear_lsb = {nonlinear_part(levels, steps) / LSB:.4f}")
-    print(f"droop_lsb = {droop(table, DROOP_COPIES, opened) / LSB:.4f}")
-    print(f"hold_drift_pct = {hold_drift(table, DRIFT_COPIES, opened) * 100:.4f}")
+    try:
+        found = figures(waves.read_table(waves.run_file("sample_hold.txt")))
+    except ValueError as error:
+        print(f"sample_hold: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -121,17 +121,22 @@ def test_latch_that_never_decides_fails():
         comparator.figures(found)
 
 
-def test_missing_file_fails(tmp_path, monkeypatch):
+def one_line_failure(capsys):
+    captured = capsys.readouterr()
+    return captured.out == "" and len(captured.err.strip().splitlines()) == 1
+
+
+def test_missing_file_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError):
-        comparator.main()
+    assert comparator.main() == 1
+    assert one_line_failure(capsys)
 
 
-def test_garbled_file_fails(tmp_path, monkeypatch):
+def test_garbled_file_fails(tmp_path, monkeypatch, capsys):
     (tmp_path / "comparator.txt").write_text("time v(clk)\n0 0\n1e-9 oops\n2e-9 1.2\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(ValueError):
-        comparator.main()
+    assert comparator.main() == 1
+    assert one_line_failure(capsys)
 
 
 def test_missing_column_fails():

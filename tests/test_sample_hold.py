@@ -112,7 +112,10 @@ def test_droop_past_the_record_raises():
         sh.droop(table, sh.DROOP_COPIES, OPENED, span=1e-6)
 
 
-def drift_table(couplings, levels=(0.4, 0.25)):
+DRIFT_LEVELS = (0.10, 0.15, 0.20, 0.25, 0.30, 0.35, 0.40)
+
+
+def drift_table(couplings, levels=DRIFT_LEVELS):
     """Hold nodes pulled along by a share of the ramp's rise until it reaches them."""
     table = base_table()
     ramp = table["v(ramp)"]
@@ -121,18 +124,46 @@ def drift_table(couplings, levels=(0.4, 0.25)):
     return table
 
 
-@pytest.mark.parametrize("couplings", [(2e-3, -1e-3), (-1e-3, 2e-3)])
+def spread(first, last, count=len(DRIFT_LEVELS)):
+    """A coupling for each copy, with the two given at the ends and none between."""
+    return (first,) + (0.0,) * (count - 2) + (last,)
+
+
+@pytest.mark.parametrize("couplings", [spread(2e-3, -1e-3), spread(-1e-3, 2e-3)])
 def test_hold_drift_takes_the_worst_copy_in_either_order(couplings):
     table = drift_table(couplings)
-    worst = max(abs(couplings[0]) * (0.4 - 0.08), abs(couplings[1]) * (0.25 - 0.08))
+    worst = max(abs(couplings[0]) * (0.1 - 0.08), abs(couplings[-1]) * (0.4 - 0.08))
     expected = worst / sh.RAMP_SWING
     assert sh.hold_drift(table, sh.DRIFT_COPIES, OPENED) == pytest.approx(expected, rel=2e-3)
 
 
 def test_hold_drift_without_a_crossing_raises():
-    table = drift_table((1e-3, 1e-3), levels=(0.6, 0.25))
+    table = drift_table((1e-3,) * 7, levels=(0.6, 0.15, 0.2, 0.25, 0.3, 0.35, 0.4))
     with pytest.raises(ValueError):
         sh.hold_drift(table, sh.DRIFT_COPIES, OPENED)
+
+
+def test_drift_shifts_keep_level_and_sign():
+    table = drift_table((1e-3,) * 7)
+    levels, shifts = sh.drift_shifts(table, sh.DRIFT_COPIES, OPENED)
+    assert levels == pytest.approx(DRIFT_LEVELS, abs=1e-9)
+    assert shifts == pytest.approx([1e-3 * (level - 0.08) for level in DRIFT_LEVELS], rel=2e-3)
+    table = drift_table((-1e-3,) * 7)
+    _, shifts = sh.drift_shifts(table, sh.DRIFT_COPIES, OPENED)
+    assert np.all(shifts < 0)
+
+
+def test_drift_of_constant_coupling_is_straight():
+    # a coupling shared by every level shifts each by a straight line in the level
+    levels, shifts = sh.drift_shifts(drift_table((2e-3,) * 7), sh.DRIFT_COPIES, OPENED)
+    assert sh.nonlinear_part(levels, shifts) == pytest.approx(0, abs=1e-8)
+
+
+def test_drift_bow_is_found_in_lsb():
+    # couplings chosen so that the shifts carry the pedestal test's bow on top of a line
+    couplings = [(2e-4 * (level - 0.08) + bow) / (level - 0.08) for level, bow in zip(DRIFT_LEVELS, BOW)]
+    levels, shifts = sh.drift_shifts(drift_table(couplings), sh.DRIFT_COPIES, OPENED)
+    assert sh.nonlinear_part(levels, shifts) == pytest.approx(5e-5, rel=5e-3)
 
 
 def full_table():
@@ -141,7 +172,7 @@ def full_table():
                   if key.startswith("v(hold_d")})
     for copy in sh.DROOP_COPIES:
         table[f"v(src_{copy})"] = np.full(TIME.size, 0.25)
-    table.update({key: value for key, value in drift_table((1e-3, 0)).items() if key.startswith("v(hold_r")})
+    table.update({key: value for key, value in drift_table(spread(0, 1e-3)).items() if key.startswith("v(hold_r")})
     return table
 
 
@@ -157,21 +188,30 @@ def write_table(path, table, drop=None, garble=False):
 def test_main_prints_every_figure(tmp_path, monkeypatch, capsys):
     write_table(tmp_path / "sample_hold.txt", full_table())
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    sh.main()
+    assert sh.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["window_ns"]) == pytest.approx(84, abs=0.01)
     assert float(printed["pedestal_mv"]) == pytest.approx(0.8, rel=1e-3)
     assert float(printed["pedestal_nonlinear_lsb"]) == pytest.approx(0, abs=1e-3)
     assert float(printed["droop_lsb"]) == pytest.approx(0.05e-3 / sh.LSB, rel=1e-3)
     assert float(printed["hold_drift_pct"]) == pytest.approx(100 * 1e-3 * 0.32 / sh.RAMP_SWING, rel=2e-3)
+    assert float(printed["hold_drift_400mv_mv"]) == pytest.approx(0.32, rel=2e-3)
+    assert float(printed["hold_drift_100mv_mv"]) == pytest.approx(0, abs=1e-6)
+    # one copy of seven drifts, so the line through them leaves a clear residue
+    assert float(printed["hold_drift_nonlinear_lsb"]) > 0.05
 
 
-@pytest.mark.parametrize("case", ["missing", "garbled", "no column"])
-def test_main_raises_on_bad_input(tmp_path, monkeypatch, case):
+@pytest.mark.parametrize("case", ["missing", "garbled", "no column", "truncated"])
+def test_main_fails_in_one_line_on_bad_input(tmp_path, monkeypatch, capsys, case):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     if case == "garbled":
         write_table(tmp_path / "sample_hold.txt", full_table(), garble=True)
     elif case == "no column":
-        write_table(tmp_path / "sample_hold.txt", full_table(), drop="v(hold_dl)")
-    with pytest.raises(ValueError):
-        sh.main()
+        write_table(tmp_path / "sample_hold.txt", full_table(), drop="v(hold_r25)")
+    elif case == "truncated":
+        table = {name: values[:900] for name, values in full_table().items()}
+        write_table(tmp_path / "sample_hold.txt", table)
+    assert sh.main() == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert len(captured.err.strip().splitlines()) == 1
