@@ -9,11 +9,12 @@ rclk clk_src clk 50
 * ramp and held level
 * One preamp and latch see all four levels, so a mismatch run keeps one offset for all of them.
 * The ramp runs from 0.08 V as in a conversion, so each crossing meets the clock at its own
-* phase, and the held level steps to the next one 15 ns after each crossing.
+* phase, and the held level steps to the next one 40 ns after each crossing. The 30 mV that the
+* ramp covers in that time leaves room for the preamp's offset in a mismatch run.
 .param slope = {2.5u/3.4p}
-.param step_0p1 = {(0.1 - 0.08)/slope + 15n}
-.param step_0p2 = {(0.2 - 0.08)/slope + 15n}
-.param step_0p3 = {(0.3 - 0.08)/slope + 15n}
+.param step_0p1 = {(0.1 - 0.08)/slope + 40n}
+.param step_0p2 = {(0.2 - 0.08)/slope + 40n}
+.param step_0p3 = {(0.3 - 0.08)/slope + 40n}
 iramp 0 ramp 2.5u
 rramp ramp 0 1g
 cramp ramp 0 3.4p
@@ -32,11 +33,16 @@ xflop q qn clk cmp vdd vdd 0 sg13g2_dfrbp_1
 .ic v(ramp)=0.08
 
 * preamp at balance, which gives the output common mode for the latch alone
+* In a mismatch run the preamp's offset would drive a copy with tied inputs to one side, so an
+* ideal gain of 10 steers its input to balance. The 1 ms filter keeps that loop out of the transient.
 vddc vddc 0 {vdd}
 vcm_in cm_in 0 0.25
+ecm_servo cm_steer cm_in cm_n cm_p 10
+rcm_servo cm_steer cm_inp 1meg
+ccm_servo cm_inp 0 1n
 ibn_cm ibn_cm 0 10u
 rbn_cm ibn_cm 0 10meg
-xpre_cm vddc 0 cm_in cm_in ibn_cm cm_p cm_n preamp
+xpre_cm vddc 0 cm_inp cm_in ibn_cm cm_p cm_n preamp
 
 * latch alone, a differential ramp from -100 mV to 100 mV and back around the preamp's output common mode
 * The ramp is wide enough to find a latch offset of several times its sigma, and its 1.8 mV a clock
@@ -60,7 +66,7 @@ print preamp_cm_v
 alter vcm_lo dc = preamp_cm_v
 
 save clk ramp hold pout pnout cmp inp_lo inn_lo cmp_lo vddp#branch vddl#branch vddp vddl
-tran 20p 450n
+tran 20p 480n
 
 meas tran preamp_current avg i(vddp) from=4n to=444n
 meas tran latch_current avg i(vddl) from=4n to=444n

@@ -46,8 +46,10 @@ xlat_k vdd 0 clk outp_k outn_k cmp_k latch
 xflop_k q_k qn_k clk cmp_k vdd vdd 0 sg13g2_dfrbp_1
 
 * AC copy at a mid common mode of 0.25 V, loaded by a latch whose clock is held
-vac_p acp 0 dc 0.25 ac 0.5
-vac_n acn 0 dc 0.25 ac -0.5
+vac_p acp_src 0 dc 0.25 ac 0.5
+vac_n acn_src 0 dc 0.25 ac -0.5
+rac_p acp_src acp 1k
+rac_n acn_src acn 1k
 ibn_ac ibn_ac 0 10u
 rbn_ac ibn_ac 0 10meg
 vclk_ac clk_ac 0 0
