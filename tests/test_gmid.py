@@ -148,13 +148,13 @@ def test_deck_sweeps_the_right_way_for_each_device():
     assert pmos.count("sg13_lv_pmos w=10.0u") == len(gmid.LENGTHS)
 
 
-def test_failed_run_writes_nothing(tmp_path, monkeypatch):
+def test_failed_run_writes_nothing(tmp_path, monkeypatch, capsys):
     def broken(text, folder):
         raise RuntimeError("ngspice failed")
 
     monkeypatch.setattr(gmid, "run_deck", broken)
-    with pytest.raises(RuntimeError):
-        gmid.main([str(tmp_path / "out")])
+    assert gmid.main([str(tmp_path / "out")]) == 1
+    assert capsys.readouterr().err.strip() == "gmid: ngspice failed"
     assert not (tmp_path / "out").exists()
 
 
