@@ -51,7 +51,7 @@ test: setup rtl
 # outside CI: the short benches at the crossings, and the operating-point read
 CROSSINGS := crossings/coda_ramp_crossings.toml
 CROSSING_CORNERS := ss_1v32_cold,ss_1v08_hot,ff_1v08_hot,ff_1v32_cold,ff_1v08_cold,tt_1v08_hot,tt_1v32_cold,ss_1v08_cold_bcs,ff_1v32_hot_wcs
-CROSSING_BENCHES := ramp sample_hold comparator stability
+CROSSING_BENCHES := ramp sample_hold comparator stability preamp
 OP_CORNERS := tt,slow,fast,$(CROSSING_CORNERS)
 
 # A missed row fails the target only after every bench has run and the table is written.

@@ -50,7 +50,7 @@ xmsn4 cmpb cmp vss vss sg13_lv_nmos w=1u l=0.13u
 * A rising output of the set-reset stage would otherwise wait for the other side to fall first.
 * Each device pulls its output up as soon as the regenerating node falls, and is off again
 * once out1 and out2 are precharged. The pair is symmetric, so out1 and out2 see equal loads.
-xmfp1 cmp out2 vdd vdd sg13_lv_pmos w=1u l=0.13u         $ cmp 0.83 ns after the clock at slow in the comparator bench, against 0.92 ns without
+xmfp1 cmp out2 vdd vdd sg13_lv_pmos w=1u l=0.13u         $ cmp 0.86 ns after the clock at slow in the comparator bench; without it the latch read 0.92 ns with an earlier preamp
 xmfp2 cmpb out1 vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * route to the controller

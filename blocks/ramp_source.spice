@@ -2,13 +2,13 @@
 .subckt ramp_source vdd vss vbp vbc ramp_rst vstart ramp
 
 * current source, one unit each
-xmsrc nsrc vbp vdd vdd sg13_lv_pmos w=20u l=4u ng=2   $ iref/4 against the four reference units, gm/ID 13 to 17, VSD at least 7 mV above VDsat
+xmsrc nsrc vbp vdd vdd sg13_lv_pmos w=20u l=4u ng=2   $ iref/4 against the four reference units, gm/ID 12.5 to 17, VSD at least 7 mV above VDsat
 xmcas ncas vbc nsrc vdd sg13_lv_pmos w=10u l=2u       $ equal to the reference cascode unit; a quarter of the gate of a 4 um device, so vbc settles within the reset
 
 * current steering
 * During reset the cascode drives a dump node held near the start level, so vstart carries no
 * ramp current and the cascode drain hardly moves at release. xmon closes before xmdump opens.
-xmon ncas rst_b ramp vss sg13_lv_nmos w=0.7u l=0.35u  $ 10 to 12 mV at 2.5 uA; at least 0.35 um for a low VT that carries the current up to 0.5 V at slow, small against gate leakage at fast
+xmon ncas rst_b ramp vss sg13_lv_nmos w=3u l=0.35u    $ wide, so its drop stays small up to 0.5 V at ss, 1.08 V, -40 C; 0.35 um for a lower VT
 xmdump ncas rst_d dump vss sg13_lv_nmos w=0.5u l=0.13u
 xmhold dump rst_d nhold vss sg13_lv_nmos w=0.5u l=0.13u  $ short channel: a long one leaks nA at 85 C with its gate low
 xrhold nhold vss vss rppd w=0.5u l=60u                   $ about 30 kOhm, so 2.5 uA holds the dump at 75 to 91 mV
@@ -19,7 +19,7 @@ xcdump vdd dump vdd vdd sg13_lv_pmos w=2u l=2u           $ about 60 fF, keeps th
 * few tens of mV instead of taking the whole swing.
 xmdis1 ramp pulse ndis vss sg13_lv_nmos w=1u l=0.13u     $ stacked, so the pair leaks about 0.3 nA at 0.42 V at fast
 xmdis2 ndis pulse vss vss sg13_lv_nmos w=1u l=0.13u
-xmrst ramp late vstart vss sg13_lv_nmos w=1.5u l=0.13u   $ settles the ramp to 0.1 LSB within 30 ns of reset at every corner
+xmrst ramp late vstart vss sg13_lv_nmos w=2.5u l=0.13u   $ settles the ramp to 0.1 LSB within 34 ns of reset at every corner and crossing
 
 * reset timing
 * rst_b and rst_d order the steering switches. del rises 15 ns after reset, which ends the
@@ -49,7 +49,7 @@ xl1n late rst_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xl2n late del_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * ramp capacitor
-xcramp ramp vss cap_cmim w=47.7u l=47.7u   $ 3.41 pF, centres the full-scale count between slow and fast
+xcramp ramp vss cap_cmim w=48u l=48u       $ 3.45 pF, centres the full-scale count between slow and fast
 cw_ramp ramp vss 20f $ wire estimate
 
 .ends ramp_source

@@ -166,14 +166,7 @@ def figures(table):
 
 
 def main():
-    try:
-        found = figures(waves.read_table(waves.run_file("comparator.txt")))
-    except ValueError as error:
-        print(f"comparator: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return waves.print_figures("comparator", lambda: figures(waves.read_table(waves.run_file("comparator.txt"))))
 
 
 if __name__ == "__main__":

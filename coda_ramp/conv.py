@@ -138,20 +138,11 @@ def test_changes(t, test0, test1, threshold):
     return sorted([*crossings(t, test0, threshold, "both"), *crossings(t, test1, threshold, "both")])
 
 
-def discard_after_changes(pairs, changes, count=DISCARD_AFTER_TEST_CHANGE):
-    """Drop the first count strobes after each change of test."""
+def discard_after(pairs, events, count):
+    """Drop the first count strobes after each event: a change of test, or a rise of rst_n."""
     dropped = set()
-    for change in changes:
-        later = [index for index, (strobe, _) in enumerate(pairs) if strobe.time > change]
-        dropped.update(later[:count])
-    return [pair for index, pair in enumerate(pairs) if index not in dropped]
-
-
-def discard_after_power_up(pairs, releases, count=DISCARD_AFTER_POWER_UP):
-    """Drop the first count strobes after each rise of rst_n."""
-    dropped = set()
-    for release in releases:
-        later = [index for index, (strobe, _) in enumerate(pairs) if strobe.time > release]
+    for event in events:
+        later = [index for index, (strobe, _) in enumerate(pairs) if strobe.time > event]
         dropped.update(later[:count])
     return [pair for index, pair in enumerate(pairs) if index not in dropped]
 
@@ -297,7 +288,8 @@ def conversions_of(table):
     pins = {"in": column(table, "vin_in"), "zs": column(table, "vzs_in"), "fs": column(table, "vfs_in")}
     sels = [column(table, name) for name in ("sel_in", "sel_zs", "sel_fs")]
     result = []
-    for strobe, window in discard_after_changes(discard_after_power_up(pairs, releases), changes):
+    for strobe, window in discard_after(discard_after(pairs, releases, DISCARD_AFTER_POWER_UP), changes,
+                                       DISCARD_AFTER_TEST_CHANGE):
         source = selection(t, *sels, window, threshold)
         result.append(Conversion(strobe, source, held_level(t, pins[source], window)))
     return result

@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from coda_ramp.waves import column, read_table, run_file
+from coda_ramp.waves import column, print_figures, read_table, run_file
 
 SWEEP_START = 0.08
 SWEEP_STOP = 0.50
@@ -127,16 +127,8 @@ def figures(table, ac_table):
 
 
 def main():
-    try:
-        table = read_table(run_file("preamp.txt"))
-        ac_table = read_table(run_file("preamp_ac.txt"))
-        found = figures(table, ac_table)
-    except ValueError as error:
-        print(f"preamp: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures("preamp", lambda: figures(read_table(run_file("preamp.txt")),
+                                                   read_table(run_file("preamp_ac.txt"))))
 
 
 if __name__ == "__main__":

@@ -110,14 +110,7 @@ def figures(table):
 
 
 def main():
-    try:
-        found = figures(waves.read_table(waves.run_file("sample_hold.txt")))
-    except ValueError as error:
-        print(f"sample_hold: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return waves.print_figures("sample_hold", lambda: figures(waves.read_table(waves.run_file("sample_hold.txt"))))
 
 
 if __name__ == "__main__":

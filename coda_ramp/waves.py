@@ -2,6 +2,7 @@
 
 import math
 import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -101,3 +102,16 @@ def window_mean(t, y, start, stop):
     if not (t[0] <= start and stop <= t[-1]):
         raise ValueError(f"the window {start:g} to {stop:g} lies outside the record")
     return float(np.trapezoid(values, grid) / (stop - start))
+
+
+def print_figures(bench, measure):
+    """Run measure(), which reads the bench's records and returns its figures, and print each figure as
+    'name = value'. A bad record prints one line, named after the bench, on stderr and gives 1."""
+    try:
+        found = measure()
+    except ValueError as error:
+        print(f"{bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}")
+    return 0

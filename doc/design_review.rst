@@ -91,3 +91,106 @@ the item is on the pending list (signoff/pending) under that part.
        The conv bench changes test at cycles 264 and 305 and discards two results after each change.
      - tests/test_conv.py (discarded strobes, a change inside the count); directed controller bench (changes at
        cycles 100, 249 and 260)
+
+Review of the first circuit
+---------------------------
+
+The review of the first transistor-level circuit (Design review of the Coda-Ramp plan, section "Review of the
+first circuit") read its netlists and the waveforms of a CI run, followed the README as a new user, ran the short
+benches at nine crossings of process, supply, temperature and passives, and ran conv with gear integration. Its
+findings D1 to D8 were repaired at schematic level. Every figure
+below is from the schematic with estimated wire loads. The conv figures are from
+``signoff sim signoff/coda_ramp.toml conv --corner tt,slow,fast --samples 0``, the block figures from
+``signoff sim`` of the named bench at tt, slow and fast, and the crossing figures from ``make crossings``
+(doc/crossings.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run
+   * - D1
+     - With the full-scale level held and the ramp below about 0.27 V, the preamp's ramp-side input device was
+       in triode at every corner, loaded the ramp with its gate-drain capacitance and bowed the crossings.
+     - The ramp and the held level each drive the gate of a PMOS source follower whose drain is vss, and the
+       followers drive an NMOS pair with diode and cross-coupled loads and a folded output stage
+       (doc/failures/preamp_input_triode.rst).
+     - preamp bench at every corner (row preamp_input_saturation: 390, 485 and 290 mV of margin at tt, slow and
+       fast, ramp swept from 0.08 to 0.50 V against held levels of 0.1 and 0.4 V); conv prints
+       ramp_slope_deviation_pct from cycle 10 to 250 (0.033, 0.020 and 0.008%, target 0.1%)
+   * - D2
+     - The latch kicked the preamp outputs by 130 to 250 mV, which reached the hold node as 1.1 mV and the ramp
+       as 0.5 to 1.0 mV; at ff, 1.32 V, 85 C with wcs passives the preamp gain fell to 1.9 and the delay spread
+       read 0.96 ns.
+     - A folded output stage takes the kick, two diode-loaded stages and the followers stand between it and
+       the inputs, and the preamp carries no kit resistor (doc/failures/preamp_latch_kick.rst).
+     - preamp bench: kick at the ramp input 0.008, 0.003 and 0.011 mV and at the held input 0.015, 0.007 and
+       0.024 mV peak to peak at tt, slow and fast; the kick on the output stage itself is 126 to 485 mV, mostly
+       common mode. Comparator bench: delay spread 0.28 to 0.31 ns at tt, slow and fast, and at most
+       0.33 ns over the crossings (0.29 ns at ff, 1.32 V, 85 C with wcs passives); preamp gain 10.45 or more at
+       every corner and crossing (doc/failures/preamp_gain_hot_low_supply.rst)
+   * - D3
+     - The ramp reset kicked vbc by 2.6 mV, and vbc recovered over the whole next ramp.
+     - Cascode units of 10 x 2 um, no vbc decoupling device, and a diode leg of twice the current, so vbc
+       settles with about 16 ns (doc/failures/ramp_reset_kick_vbc.rst).
+     - ramp bench at every corner (row ramp_vbc_release_error, -0.10 to +0.10 mV at release); conv prints
+       vbc_drift_mv from cycle 0 to 250 (0.15, 0.17 and 0.20 mV at tt, slow and fast, was 1.76 mV at tt)
+   * - D4
+     - The zero-scale crossing came 11 to 14 cycles after the release, and the first count step was 0.89 mV
+       against 1.50 mV.
+     - The controller releases the ramp four cycles before the count starts
+       (doc/failures/ramp_release_before_count.rst).
+     - conv row ramp_first_step (first step over the mean step: 0.9993, 0.9997 and 1.0004 at tt, slow and
+       fast); ramp bench row ramp_core_straightness
+   * - D5
+     - The first zero-scale conversion after reset at fast had a 0.45% low slope because the bias had not
+       settled, and it entered the zero-scale mean.
+     - conv ramps the supply and iref from zero and measures when vbp and vbc settle after rst_n (403, 359 and
+       419 ns for vbp at tt, slow and fast); the user discards the first valid result after power-up, on top of
+       the two after any change of test (doc/failures/bias_power_up_settling.rst). The bias does not depend on
+       en or rst_n.
+     - conv row power_up_discard (kept results whose count began before the bias settled: 0 at every corner);
+       ramp bench row ramp_first_count_after_reset (first count after a 1.5 us reset within 0.007 to 0.011% of
+       the later ones)
+   * - D6
+     - vstart sank the whole ramp current during reset and took a 35 mV spike at each reset; the full-scale
+       count at fast lay 5.5 counts inside its limit with an ideal iref.
+     - The ramp current is steered into a dump node during reset, and the ramp is discharged towards vss for
+       15 ns before the vstart switch closes (doc/failures/vstart_reset_current.rst). The ramp capacitor is
+       48 um a side, which centres the full-scale count between slow and fast.
+     - ramp bench row ramp_vstart_charge (-135, +57 and -183 fC a frame at tt, slow and fast); conv counts
+       (full scale 242.25 at slow and 196 at fast, 7.75 and 6 counts inside the window), from which the
+       window allows iref 3.1% low or 3.2% high at those corners, scaling the counts as 1/iref (an estimate,
+       not a run)
+   * - D7
+     - Three size comments of bias_gen did not hold at every corner.
+     - Every comment of bias_gen, ramp_source and preamp was read against the operating point at the three
+       corners and nine crossings, and the wrong ranges were rewritten
+       (doc/failures/bias_comment_operating_points.rst).
+     - ``make op`` (operating_point bench, every MOS device at twelve corners); the latch's comments give
+       transient figures of the comparator bench
+   * - D8
+     - The README named mismatch figures that no CI run makes, make plot read only the output of make test,
+       matplotlib was missing from the package list, and a bad input printed a traceback.
+     - The README names the run of each figure, make plot reads the run of make conv or else of make test,
+       requirements.txt lists numpy, pytest and matplotlib, and every measurement script reads its records
+       through one reader that rejects a short or garbled row, and prints one line and exits with 1 on a bad
+       input.
+     - tests of each measurement's main (tests/test_conv.py, test_sample_hold.py, test_preamp.py,
+       test_ramp.py, test_stability.py, test_noise.py, test_power.py, test_comparator.py); a new user's run of
+       the README is not repeated here
+
+Loops
+-----
+
+The reference loop (the mirror gate on the reference cascode's drain) has its own bench and row
+(reference_loop_overshoot, doc/crossings.rst). The preamp has local positive feedback: each stage's cross-coupled
+load pair is 0.75 (first stage) and 0.7 (output stage) of its diode loads' width, below the ratio of 1 at which
+the stage would latch, and the tail's bias is a diode mirror. The preamp has no common-mode feedback loop any
+more, since the diode loads set its common mode. Its common-mode response is shown by the
+stability bench's tail step. Reading the netlists of bias_gen, ramp_source, test_mux and sample_hold finds no
+other loop: the ramp source is a cascoded mirror output, and the diode-connected devices of the bias are single
+poles.

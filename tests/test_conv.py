@@ -327,3 +327,18 @@ def test_ramp_figures_fail_without_the_bias_nodes():
     del table["v(xadc.xcore.vbp)"]
     with pytest.raises(ValueError, match="no column"):
         conv.ramp_figures(table, conv.conversions_of(table))
+
+
+def test_main_prints_one_line_on_a_truncated_record(tmp_path, capsys):
+    table = synthetic()
+    cut = table["time"].size // 2
+    path = tmp_path / "conv.txt"
+    names = list(table)
+    rows = [" ".join(f"{table[name][i]:.9e}" for name in names) for i in range(cut)]
+    # the last row is cut off in the middle, as when ngspice stops while writing
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n" + rows[-1][: len(rows[-1]) // 2] + "\n")
+    assert conv.main([str(path)]) == 1
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    lines = captured.err.splitlines()
+    assert len(lines) == 1 and lines[0].startswith("conv: ")

@@ -65,17 +65,6 @@ def write_run(folder, text, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
 
 
-def test_main_prints_figures(tmp_path, monkeypatch, capsys):
-    voltage, current = sweep(resistance=0.8e9)
-    rows = "\n".join(f"{v:.6e} {v:.6e} {i:.9e}" for v, i in zip(voltage, current))
-    write_run(tmp_path, "v-sweep v(ramp) iramp\n" + rows + "\n", monkeypatch)
-    write_frames(tmp_path)
-    assert ramp.main() == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["output_resistance_gohm"]) == pytest.approx(0.8, rel=1e-3)
-    assert float(printed["current_ua"]) == pytest.approx(np.mean(current) * 1e6, rel=1e-4)
-
-
 def test_main_fails_on_missing_garbled_or_columnless_input(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert ramp.main() != 0
@@ -177,5 +166,7 @@ def test_main_prints_sweep_and_frame_figures(tmp_path, monkeypatch, capsys):
     write_frames(tmp_path)
     assert ramp.main() == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["output_resistance_gohm"]) == pytest.approx(0.8, rel=1e-3)
+    assert float(printed["current_ua"]) == pytest.approx(np.mean(current) * 1e6, rel=1e-4)
     assert float(printed["vstart_charge_fc"]) == pytest.approx(-140, rel=1e-3)
     assert float(printed["vbc_kick_mv"]) == pytest.approx(4.0, rel=2e-2)

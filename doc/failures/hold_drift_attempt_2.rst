@@ -39,3 +39,8 @@ and stays under 6 uV.
 
 The cost is power. The preamp takes about 79 uA at typical (about 95 uW, preamp_uw of the comparator
 bench) against about 20 uA before, and each follower adds a pole in front of the pair. This design is kept.
+
+On the present design (tail of 28 um, doc/failures/preamp_gain_hot_low_supply.rst),
+``signoff sim signoff/coda_ramp.toml sample_hold --corner tt,slow,fast`` reads a hold drift of 0.00013,
+0.00012 and 0.0016% and a drift bow of 0.00004, 0.00002 and 0.0003 LSB at tt, slow and fast, and the
+comparator bench reads 116 uW of preamp power at typical.

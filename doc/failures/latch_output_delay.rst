@@ -34,3 +34,7 @@ out1 and out2 equally. The comparator bench (schematic) now reads the figures be
 
 The delay at slow is still above the plan's 0.8 ns, but cmp reaches the flop within the 1.0 ns
 budget of the comparator output at every corner.
+
+With the present preamp (28 um tail, whose output common mode is 0.50 V at slow),
+``signoff sim signoff/coda_ramp.toml comparator --corner tt,slow,fast --samples 0`` reads a latch delay of
+0.45, 0.86 and 0.40 ns at tt, slow and fast, so the plan's 0.8 ns stays open on the pending list.

@@ -26,11 +26,16 @@ the smallest VDS beyond VDSAT of both input devices (row preamp_input_saturation
      - 485
      - 290
    * - pair_sat_margin_mv
-     - 31
-     - -111
-     - 210
+     - 15
+     - -125
+     - 195
 
 The NMOS pair behind the followers is not on the ramp, but its margin is printed too. At slow it
 leaves saturation only at the top of the sweep, where the ramp passes the 0.42 V that it reaches at
 cycle 255 at that corner. An operating point at a 0.42 V common mode at slow gives it about -3 mV,
 which costs a little gain there and nothing on the ramp node.
+
+The figures are from the preamp bench of the present design (tail of 28 um, doc/failures/preamp_gain_hot_low_supply.rst),
+``signoff sim signoff/coda_ramp.toml preamp --corner tt,slow,fast``. Over the nine crossings the input margin
+stays at 290 mV or more, and the pair leaves saturation at the top of the sweep at every 1.08 V crossing
+(-28 to -126 mV), for the same reason as at slow.

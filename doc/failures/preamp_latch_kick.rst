@@ -21,25 +21,25 @@ below (schematic).
      - slow
      - fast
    * - preamp outputs (kick_out_mv)
-     - 327
-     - 141
-     - 515
+     - 304
+     - 126
+     - 485
    * - pair outputs dp, dn (kick_pair_mv)
-     - 23
-     - 10
-     - 36
+     - 20
+     - 8.5
+     - 31
    * - ramp input (kick_ramp_mv)
-     - 0.009
-     - 0.004
-     - 0.013
-   * - held input (kick_hold_mv)
-     - 0.018
      - 0.008
-     - 0.027
+     - 0.003
+     - 0.011
+   * - held input (kick_hold_mv)
+     - 0.015
+     - 0.007
+     - 0.024
 
 Most of the kick on the outputs is common mode, which the latch's input pair rejects. Their
-difference moves by 59, 51 and 76 mV peak to peak at tt, slow and fast (kick_out_differential_mv,
-with the inputs 4 mV apart). The preamp carries no kit
+difference moves by 61, 51 and 79 mV peak to peak at tt, slow and fast (kick_out_differential_mv,
+with the inputs 4 mV apart). The figures are from the preamp bench of the present design (28 um tail). The preamp carries no kit
 resistor any more, so the passive corners do not move its gain. The comparator bench at ff, 1.32 V,
-85 C with wcs passives reads the same figures as at fast: a delay spread of 0.31 ns and a gain of
-15.2 on the transient.
+85 C with wcs passives reads the same figures as at fast: on the present design a delay spread of
+0.29 ns and a gain of 15.5 on the transient (``make crossings``).

@@ -44,3 +44,15 @@ the zero-scale and full-scale counts alike, and the test-mode correction removes
 but at slow, where the full-scale count is 239 to 241 against a limit of 250, three sigma of 7.7 mV
 is about 17 counts. The comparator bench now steps the held level 40 ns after each crossing, which
 leaves room for about 30 mV of offset.
+
+The preamp's tail later grew to 28 um (doc/failures/preamp_gain_hot_low_supply.rst), and the offset trial
+was not repeated on it. ``signoff sim signoff/coda_ramp.toml comparator --corner tt --samples 5`` on the
+present design reads, over its five mismatch samples, delays at 0.1 V of 2.5 to 16.5 ns against 1.2 ns
+without mismatch. On the bench's ramp of 0.735 mV/ns that is as if the crossing moved by 0.9 to 11.2 mV,
+which is of the same size as before. The offset stays on the pending list.
+
+``signoff sim signoff/coda_ramp.toml conv --corner tt --samples 5`` shows what the offset does to the test
+counts: over its five samples the zero-scale count ranges from 3.5 to 17.75 and the full-scale count from
+211.75 to 225 (11 and 219.25 without mismatch), while the corrected code error stays at 0.37 to 0.61 LSB.
+One sample's zero-scale count lies under the 4 counts of zero_scale_count, a row that the specification
+judges without mismatch.

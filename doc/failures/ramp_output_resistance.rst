@@ -15,3 +15,11 @@ negatively biased off state at fast.
 
 With the preamp in place of a diode stand-in on ibn and on the ramp pin, the bench reads 0.97 GOhm at typical,
 0.52 GOhm at slow and 0.75 GOhm at fast, and a current change of 0.014, 0.026 and 0.018%.
+
+Two later repairs lowered it further. The cascode units shrank to 10 x 2 um so that vbc recovers within
+the reset (doc/failures/ramp_reset_kick_vbc.rst), which halves the cascode's intrinsic gain, and the
+steering switch grew to 3/0.35 um to keep the top of the ramp straight at ss with bcs passives
+(doc/failures/ramp_top_straightness_crossing.rst), which adds a current through the switch at fast that
+falls as the ramp rises. ``signoff sim signoff/coda_ramp.toml ramp --corner tt,slow,fast`` on the present
+design reads 0.35, 0.26 and 0.09 GOhm at tt, slow and fast, and a current change of 0.038, 0.052 and
+0.147% against the 0.3% row.

@@ -18,3 +18,9 @@ For that reason the figure with the crossing excluded keeps only the cycles up t
 frame's crossing. The slope after the crossing does not take part in that frame's code. Zero-scale
 and 0.15 V frames leave too few cycles and take no part. The target stays open until the comparator
 front end loads the ramp with a constant capacitance, which is being reworked.
+
+The follower preamp (doc/failures/preamp_input_triode.rst) gives the ramp a gate load that does not change
+as the ramp rises, and the target is now met. ``signoff sim signoff/coda_ramp.toml conv --corner
+tt,slow,fast --samples 0`` on the present design reads ramp_slope_deviation_pct of 0.033, 0.021 and 0.008%,
+and 0.035, 0.018 and 0.023% over every cycle from 10 to 250 with no cycles excluded
+(ramp_slope_deviation_all_pct).
