@@ -108,7 +108,7 @@ pinned in requirements.txt) are installed by the Makefile. Two commands do all o
 | Command | What it does | Time on this machine |
 |---|---|---|
 | `make conv` | builds the controller for d_cosim and runs the whole circuit at typical without mismatch: fifteen conversions at transistor level, printing the test counts, the three codes and the corrected code error | 7 min 23 s for the conv run named above, which ran the three corners side by side |
-| `make test` | runs the measurement tests (pytest) and then `signoff run signoff/coda_ramp.toml`, which runs every bench at every corner and uses every core the machine gives it | MAKETEST |
+| `make test` | runs the measurement tests (pytest) and then `signoff run signoff/coda_ramp.toml`, which runs every bench that a row uses at every corner, conv's five mismatch samples at tt and the two planted faults, and uses every core the machine gives it; the noise bench has no row, so it runs only with `signoff sim` | 9 min 49 s for the whole of `.ci/run` on a clean clone on 8 cores (9 min 3 s of it in the sign-off's bench runs, 38 s in the faults) |
 
 CI (`.ci/run`) installs what it uses, builds everything from source and runs `make test`.
 
