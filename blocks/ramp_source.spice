@@ -9,7 +9,7 @@ xmcas ncas vbc nsrc vdd sg13_lv_pmos w=10u l=2u       $ equal to the reference c
 * During reset the cascode drives a dump node held near the start level, so vstart carries no
 * ramp current and the cascode drain hardly moves at release. xmon closes before xmdump opens.
 xmon ncas rst_b ramp vss sg13_lv_nmos w=3u l=0.35u    $ wide, so its drop stays small up to 0.5 V at ss, 1.08 V, -40 C; 0.35 um for a lower VT
-xmdump ncas rst_d dump vss sg13_lv_nmos w=0.5u l=0.13u
+xmdump ncas rst_d dump vss sg13_lv_nmos w=0.5u l=0.13u  $ small, since it carries 2.5 uA into a node that only has to sit near the start level
 xmhold dump rst_d nhold vss sg13_lv_nmos w=0.5u l=0.13u  $ short channel: a long one leaks nA at 85 C with its gate low
 xrhold nhold vss vss rppd w=0.5u l=60u                   $ about 30 kOhm, so 2.5 uA holds the dump at 75 to 91 mV
 xcdump vdd dump vdd vdd sg13_lv_pmos w=2u l=2u           $ about 60 fF, keeps the switch charge at release from pulling the dump below vss
@@ -24,13 +24,15 @@ xmrst ramp late vstart vss sg13_lv_nmos w=2.5u l=0.13u   $ settles the ramp to 0
 * reset timing
 * rst_b and rst_d order the steering switches. del rises 15 ns after reset, which ends the
 * discharge pulse and closes the vstart switch. On release late falls with rst_b.
+* The gates are minimum-length logic with PMOS twice the NMOS width, four times in the NORs
+* whose PMOS are in series. Each drives a few gates of a few fF.
 xi1p rst_b ramp_rst vdd vdd sg13_lv_pmos w=1u l=0.13u
 xi1n rst_b ramp_rst vss vss sg13_lv_nmos w=0.5u l=0.13u
 xi2p rst_d rst_b vdd vdd sg13_lv_pmos w=1u l=0.13u
 xi2n rst_d rst_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xd1p slow rst_d vdd vdd sg13_lv_pmos w=1u l=0.13u
 xd1n slow rst_d vss vss sg13_lv_nmos w=0.5u l=8u          $ weak pull-down, 15 ns into xd1c at every corner
-xd1c vss slow vss vss sg13_lv_nmos w=4u l=4u
+xd1c vss slow vss vss sg13_lv_nmos w=4u l=4u             $ 16 um2 of gate, the capacitor of the 15 ns delay
 xd2p del slow vdd vdd sg13_lv_pmos w=1u l=0.13u
 xd2n del slow vss vss sg13_lv_nmos w=0.5u l=0.13u
 xd3p del_b del vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -62,8 +62,8 @@ the item is on the pending list (signoff/pending) under that part.
      - Whole-circuit runs of 6 minutes each put CI over its 30-minute aim.
      - CI time
      - The controller starts at cycle 256, and a whole-circuit conversion must simulate in at most 40 s of one core.
-     - conv at typical prints its CPU time (rusage in the run log); measured at 24.7 to 33.6 s a conversion
-       (README, Results)
+     - conv at typical prints its CPU time (rusage in the run log); the present circuit took 436 s for sixteen
+       conversions, 27 s each, with two other conv runs beside it (README, Results)
    * - R8
      - Sixteen free-running flops plus clock gates, tree and wires bring the controller to about 0.5 mW.
      - margin only

@@ -21,3 +21,7 @@ the quantisation that the test counts already carry. A larger trtol changed noth
 The final circuit, run alone on an idle machine, takes 371 s of one core for the fifteen conversions of a conv run
 at typical, or 24.7 s a conversion. An earlier run of the same circuit with the same number of Newton iterations took
 504 s (33.6 s a conversion), so the host moves the figure by about a third.
+
+The present circuit (follower preamp, a 400 ns power-up and sixteen conversions) took 436 s in
+``signoff sim signoff/coda_ramp.toml conv --corner tt,slow,fast --samples 0`` at typical, ngspice's own
+elapsed time with two other conv runs beside it, which is 27 s a conversion.

@@ -87,8 +87,8 @@ waveforms of `make conv`, or of `make test` when make conv has not been run. The
 full-scale conversions come first, then the three inputs. The two results after each change of test are
 discarded, so they carry no label, and the first result after power-up is discarded too.
 
-The conv run at typical simulates 9.58 us, fifteen conversions after the start. In the conv run named above, with
-two other conv runs beside it on this machine, ngspice took 436 s (its own "Total elapsed time"), about 29 s a
+The conv run at typical simulates 10.40 us, a 400 ns power-up and sixteen conversions. In the conv run named above,
+with two other conv runs beside it on this machine, ngspice took 436 s (its own "Total elapsed time"), about 27 s a
 conversion against the plan's budget of 40 s of one core.
 
 ## Sign-off
@@ -107,7 +107,7 @@ pinned in requirements.txt) are installed by the Makefile. Two commands do all o
 
 | Command | What it does | Time on this machine |
 |---|---|---|
-| `make conv` | builds the controller for d_cosim and runs the whole circuit at typical without mismatch: fifteen conversions at transistor level, printing the test counts, the three codes and the corrected code error | 7 min 23 s for the conv run named above, which ran the three corners side by side |
+| `make conv` | builds the controller for d_cosim and runs the whole circuit at typical without mismatch: sixteen conversions at transistor level, printing the test counts, the three codes and the corrected code error | 7 min 23 s for the conv run named above, which ran the three corners side by side |
 | `make test` | runs the measurement tests (pytest) and then `signoff run signoff/coda_ramp.toml`, which runs every bench that a row uses at every corner, conv's five mismatch samples at tt and the two planted faults, and uses every core the machine gives it; the noise bench has no row, so it runs only with `signoff sim` | 9 min 49 s for the whole of `.ci/run` on a clean clone on 8 cores (9 min 3 s of it in the sign-off's bench runs, 38 s in the faults) |
 
 CI (`.ci/run`) installs what it uses, builds everything from source and runs `make test`.
@@ -134,13 +134,13 @@ must fail.
 | vin | analog | input, 0.1 to 0.4 V |
 | vzs, vfs | analog | zero-scale and full-scale pins, 0.100 V and 0.400 V nominal |
 | vstart | analog | 0.08 V ramp start level |
-| iref | analog | 10 uA reference current, sunk by the user |
+| iref | analog | 10 uA reference current, sunk by the user; the full-scale window allows about 3% either way at slow and fast (an estimate from the conv counts) |
 | dout[7:0], valid, over | output | code, a one-cycle strobe at cycle 256, no crossing (dout is then 255) |
 
 ## Conversion frame
 
-The controller counts cycles 0 to 311. The ramp runs from cycle 0 and the latch decides on every rising edge up to
-cycle 255. The first high decision that passes the two-flop synchroniser stores the cycle number. At cycle 256 the
+The controller counts cycles 0 to 311. The ramp is released at cycle 308 of the frame before, four cycles ahead of
+the count, so the count starts on a running ramp, and the latch decides on every rising edge up to cycle 255. The first high decision that passes the two-flop synchroniser stores the cycle number. At cycle 256 the
 result is strobed, the ramp is reset and the multiplexer takes the selection synchronised at cycles 250 and 256.
 The sample switch is closed from cycle 258 to 300. After reset the controller starts at cycle 256, so the first
 count already has a sample. When en falls the controller finishes its frame and waits at cycle 256 with the ramp
@@ -148,8 +148,9 @@ in reset, and it resumes within three cycles of en rising again.
 
 A code therefore reports the sample taken in the frame before it. The first valid result after any change of test
 still belongs to the old selection, and a change near cycle 250 can spoil one more, so **the first two valid
-results after any change of test must be discarded**. A change of vin made before cycle 258 appears in the second
-result after it.
+results after any change of test must be discarded**. The bias settles within about 420 ns of power-up, so **the
+first valid result after power-up must be discarded** too; a reset or a rising en with the supply up needs no
+discard. A change of vin made before cycle 258 appears in the second result after it.
 
 ## Test-mode correction
 
