@@ -147,10 +147,10 @@ count already has a sample. When en falls the controller finishes its frame and 
 in reset, and it resumes within three cycles of en rising again.
 
 A code therefore reports the sample taken in the frame before it. The first valid result after any change of test
-still belongs to the old selection, and a change near cycle 250 can spoil one more, so **the first two valid
-results after any change of test must be discarded**. The bias settles within about 420 ns of power-up, so **the
-first valid result after power-up must be discarded** too; a reset or a rising en with the supply up needs no
-discard. A change of vin made before cycle 258 appears in the second result after it.
+still belongs to the old selection, and a change near cycle 250 can spoil one more, so **the first two valid results
+after any change of test must be discarded**. The bias settles within about 420 ns of rst_n rising with the supply,
+so **the first valid result after power-up must be discarded** too; a reset or a rising en with the supply up needs
+no discard. A change of vin made before cycle 258 appears in the second result after it.
 
 ## Test-mode correction
 
