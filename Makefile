@@ -1,12 +1,13 @@
 # Coda-Ramp build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python3
 SIGNOFF ?= signoff
 CONFIG := signoff/coda_ramp.toml
 CORNER ?= tt
 RTL := rtl/coda_ramp_ctrl.sv rtl/coda_ramp_ctrl_cosim.sv
 
-.PHONY: all setup rtl gmid conv logic plot test clean crossings op
+.PHONY: all setup rtl gmid conv logic plot test clean crossings op layout_rules
 
 all: setup rtl build/rtl/controller_tb.vvp gmid
 
@@ -47,6 +48,10 @@ plot: setup
 test: setup rtl
 	$(PYTHON) -m pytest -q tests
 	$(SIGNOFF) run $(CONFIG)
+
+# LU.b and the wide-metal spacing rules on the drawn core, with the klayout module of PYTHON_EXE
+layout_rules:
+	$(PYTHON_EXE) -m coda_ramp.layout_rules build/gds/ramp_core.gds ramp_core
 
 # outside CI: the short benches at the crossings, and the operating-point read
 CROSSINGS := crossings/coda_ramp_crossings.toml

@@ -122,6 +122,14 @@ corners and nine crossings. A single bench runs with `signoff sim signoff/coda_r
 faults (tests/faults/) are patches that `signoff run` applies to a copy of the project, each against the row it
 must fail.
 
+`make layout_rules` runs our own checks of two kit rules on the drawn core, build/gds/ramp_core.gds, with the
+klayout module of PYTHON_EXE (/opt/eda/bin/python3). It prints one line for each violation and the two counts
+layout_rules.lu_b_violations and layout_rules.wide_spacing_violations, and it fails without counts when the file or
+cell can't be read. LU.b is taken as the Euclidean distance from every point of an N+ active in PWell to the
+nearest substrate tie, which is stricter than the kit's own deck (octagonal growth, and a part passes there if any
+of it is within reach). The wide-metal spacing (M1.e, M1.f, M2.e to M5.f and TM2.bR) follows the kit's deck but
+also reports the gap between two wide lines, which the deck misses because its check is shielded.
+
 ## Ports
 
 | Pin | Direction | Use |
@@ -170,8 +178,8 @@ count of 117 then has an error of +0.5 LSB.
 | blocks/ | one hand-written SPICE subcircuit a block: bias_gen, ramp_source, ramp_core, test_mux, sample_hold, preamp, latch and the analog top coda_ramp |
 | rtl/ | the controller in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice decks (conv, ramp, comparator, preamp, sample_hold, stability, noise, power, operating_point) and the directed controller bench |
-| coda_ramp/ | Python: waveform reading, the measurement of each bench, the crossings table, the operating-point table, the conv plot and the gm/ID tables |
-| tests/ | pytest tests of the measurements; tests/faults/ holds the planted circuit faults |
+| coda_ramp/ | Python: waveform reading, the measurement of each bench, the crossings table, the operating-point table, the conv plot, the gm/ID tables and the layout rule checks |
+| tests/ | pytest tests of the measurements and the layout rules; tests/cases/ draws the small rule layouts, tests/faults/ holds the planted circuit faults |
 | signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
 | crossings/ | the configuration of the nine crossings, run outside CI by make crossings |
 | doc/ | the design review, the crossings, stability, noise and operating-point record, and a note for each design failure met |
