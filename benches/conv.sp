@@ -1,5 +1,9 @@
 * Coda-Ramp whole-circuit conversions with the controller in d_cosim
 .include blocks/ramp_core.spice
+.include blocks/test_mux.spice
+.include blocks/sample_hold.spice
+.include blocks/preamp.spice
+.include blocks/latch.spice
 .include blocks/coda_ramp.spice
 
 * power-up

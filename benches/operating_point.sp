@@ -1,5 +1,7 @@
 * Coda-Ramp operating point of every analog block, mid-range; coda_ramp.operating_point adds the analysis
 .include blocks/ramp_core.spice
+.include blocks/preamp.spice
+.include blocks/latch.spice
 .options method=gear reltol=1e-4
 
 * supply, clock low, so the latch sits in reset

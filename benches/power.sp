@@ -1,5 +1,9 @@
 * Coda-Ramp supply power over two frames at transistor level
 .include blocks/ramp_core.spice
+.include blocks/test_mux.spice
+.include blocks/sample_hold.spice
+.include blocks/preamp.spice
+.include blocks/latch.spice
 .include blocks/coda_ramp.spice
 .param tramp=2e-9 trel=200e-9
 .include benches/frame.spice

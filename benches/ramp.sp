@@ -1,5 +1,6 @@
 * Coda-Ramp ramp current against the ramp voltage, reset open
 .include blocks/ramp_core.spice
+.include blocks/preamp.spice
 * A 1 TOhm shunt from every node gives the nodes between two off devices a DC path; without it the
 * sweep finds no operating point at ss, 1.32 V, -40 C. It adds at most 0.42 pA to the 2.5 uA ramp.
 .options method=gear reltol=1e-4 rshunt=1e12

@@ -2,7 +2,9 @@
 .include blocks/ramp_core.spice
 .include blocks/preamp.spice
 .include blocks/latch.spice
-.options method=gear reltol=1e-5
+* As in the ramp bench, a 1 TOhm shunt from every node gives the reset-timing nodes between two off
+* devices a DC path; without it the extracted core finds no operating point at ss, 1.32 V, -40 C.
+.options method=gear reltol=1e-5 rshunt=1e12
 
 * supply
 vsupply vdd 0 {vdd}

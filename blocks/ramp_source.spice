@@ -52,6 +52,5 @@ xl2n late del_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * ramp capacitor
 xcramp ramp vss cap_cmim w=48u l=48u       $ 3.45 pF, centres the full-scale count between slow and fast
-cw_ramp ramp vss 20f $ wire estimate
 
 .ends ramp_source

@@ -8,6 +8,7 @@ import klayout.db as db
 
 # layer and datatype, as in the kit's DRC layer definitions
 ACTIV = (1, 0)
+GATPOLY = (5, 0)
 NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 IND = (27, 0)
@@ -148,9 +149,31 @@ def wide_spacing_violations(flat):
     return lines
 
 
+def same_layout_as_netlist(flat, cell_name, netlist):
+    """The layout measured must be the one extracted, so its gate count must equal the netlist's
+    MOS count (the extraction lists each finger as a device)."""
+    gates = (flat.region(GATPOLY) & flat.region(ACTIV)).count()
+    try:
+        with open(netlist) as handle:
+            text = handle.read().lower()
+    except OSError as error:
+        raise LayoutError(f"can't read the netlist {netlist}: {error}")
+    if f".subckt {cell_name.lower()} " not in text:
+        raise LayoutError(f"the netlist {netlist} holds no subcircuit {cell_name}")
+    devices = sum(1 for line in text.splitlines()
+                  if line.startswith("x") and ("sg13_lv_nmos" in line or "sg13_lv_pmos" in line))
+    if gates != devices:
+        raise LayoutError(f"{cell_name} has {gates} gates but the netlist {netlist} has {devices} "
+                          "transistors, so the layout measured is not the one extracted")
+
+
 def main(argv):
+    netlist = None
+    if len(argv) == 5 and argv[3] == "--netlist":
+        netlist = argv[4]
+        argv = argv[:3]
     if len(argv) != 3:
-        print("usage: layout_rules.py GDS CELL", file=sys.stderr)
+        print("usage: layout_rules.py GDS CELL [--netlist EXTRACTED]", file=sys.stderr)
         return 2
     path, cell_name = argv[1], argv[2]
     try:
@@ -158,6 +181,8 @@ def main(argv):
         checked = [ACTIV, METAL1, METAL2, METAL3, METAL4, METAL5, TOPMETAL2]
         if all(flat.region(layer).is_empty() for layer in checked):
             raise LayoutError(f"{cell_name} in {path} has no Activ and no metal")
+        if netlist:
+            same_layout_as_netlist(flat, cell_name, netlist)
         lu_b = lu_b_violations(flat)
         wide = wide_spacing_violations(flat)
     except LayoutError as error:
@@ -166,8 +191,8 @@ def main(argv):
 
     for line in lu_b + wide:
         print(line)
-    print(f"layout_rules.lu_b_violations = {len(lu_b)}")
-    print(f"layout_rules.wide_spacing_violations = {len(wide)}")
+    print(f"lu_b_violations = {len(lu_b)}")
+    print(f"wide_spacing_violations = {len(wide)}")
     return 0
 
 

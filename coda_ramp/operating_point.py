@@ -95,11 +95,17 @@ def main():
         header = os.environ.get("SIGNOFF_HEADER")
         if not (os.environ.get("SIGNOFF_DIR") and netlist and header):
             raise ValueError("SIGNOFF_DIR, SIGNOFF_NETLIST and SIGNOFF_HEADER must be set (run through signoff sim)")
-        circuit = body(DECK)
         cells = subcircuits(Path(netlist).read_text())
-        for line in circuit:
+
+        # As signoff does for a deck, a block file whose cells the netlist already holds is left out.
+        circuit = []
+        for line in body(DECK):
             if line.startswith(".include "):
-                cells |= subcircuits(Path(line.split(None, 1)[1]).read_text())
+                included = subcircuits(Path(line.split(None, 1)[1]).read_text())
+                if included and set(included) <= set(cells):
+                    continue
+                cells |= included
+            circuit.append(line)
         top = subcircuits(".subckt top\n" + "\n".join(circuit) + "\n.ends\n")["top"]
         found = devices(top, cells)
         if not found:

@@ -183,6 +183,48 @@ below is from the schematic with estimated wire loads. The conv figures are from
        test_ramp.py, test_stability.py, test_noise.py, test_power.py, test_comparator.py); a new user's run of
        the README is not repeated here
 
+Drawn core
+----------
+
+The ramp core (bias generator, ramp source, ramp capacitor and reset switch) is drawn as one cell by
+layout/ramp_core.py and simulated after extraction wherever it is instantiated. The plan's review of the
+drawn core's sign-off arrangement found C5 (Design review of the Coda-Ramp plan, section "Review of the 10-bit
+coarse-fine plan"), and drawing the core met three design failures of its own, L1 to L3. The L figures are from
+``signoff sim signoff/coda_ramp.toml ramp --corner slow --samples 0`` on each extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run
+   * - C5
+     - The ramp bench loads the core with the preamp but included only ramp_core, so a configuration listing
+       ramp_core alone had no preamp and its run was void.
+     - Every deck includes the block files it instantiates (ramp, conv, power and operating_point now include
+       the preamp's, and conv and power every block's); signoff drops those copies where the block is a listed
+       cell.
+     - ``signoff run signoff/ramp_core.toml``, which lists ramp_core alone and runs the ramp bench at tt, slow
+       and fast, in CI
+   * - L1
+     - The first extraction placed every multi-channel net on a trunk in alphabetical order, so the delay node
+       ran beside vbc; vbc kick 14.7 mV, release error -2.45 mV, slope deviation 0.42% at slow.
+     - Trunks grouped with ground and supply shields, the ramp track under a ground track, a ground shield over
+       the bias tracks (doc/failures/layout_bias_trunk_coupling.rst).
+     - ramp bench rows ramp_vbc_release_error and ramp_core_straightness on the extracted core
+   * - L2
+     - Long wiring on the switched cascode drain and the dump node slowed the vbc recovery; release error
+       -0.51 mV at slow.
+     - Rows reordered so the analog NMOS row sits under the cascode row, with short trunks for ncas and the
+       dump node (doc/failures/layout_switched_node_wiring.rst).
+     - ramp bench row ramp_vbc_release_error (-0.15 mV at slow)
+   * - L3
+     - 32 fF of wiring on the reset-timing delay node lengthened reset settling at slow from 24.1 to 33.4 ns.
+     - The reset logic's trunks sit over their own pins (doc/failures/layout_switched_node_wiring.rst).
+     - ramp bench row ramp_reset_settling (23.4 ns at slow)
+
 Loops
 -----
 

@@ -8,7 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 PYTHON_EXE = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
 FIGURE = re.compile(r"^\s*([\w.]+)\s*=\s*(\S+)\s*$")
-NAMES = {"layout_rules.lu_b_violations", "layout_rules.wide_spacing_violations"}
+NAMES = {"lu_b_violations", "wide_spacing_violations"}
 
 # cell, LU.b violations, wide-spacing violations, rule of each line
 CASES = [
@@ -59,8 +59,8 @@ def test_case_gives_its_violations(cases, cell, lu_b, wide, rules):
     assert result.returncode == 0, result.stderr
     figures = {match.group(1): int(match.group(2)) for match in figure_lines(result.stdout)}
     assert set(figures) == NAMES
-    assert figures["layout_rules.lu_b_violations"] == lu_b
-    assert figures["layout_rules.wide_spacing_violations"] == wide
+    assert figures["lu_b_violations"] == lu_b
+    assert figures["wide_spacing_violations"] == wide
 
     # one readable line a violation, naming its rule
     lines = [line for line in result.stdout.splitlines() if not FIGURE.match(line)]
@@ -92,3 +92,21 @@ def test_cell_without_checked_layers_fails_without_figures(cases):
     result = run_rules(cases, "poly_only")
     assert result.returncode != 0
     assert figure_lines(result.stdout) == []
+
+
+def test_layout_unlike_its_extraction_fails_without_figures(cases, tmp_path):
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(".subckt lu_near a b\nX0 a b b b sg13_lv_nmos w=1u l=0.13u\n"
+                       "X1 a b b b sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    result = run_rules(cases, "lu_near", "--netlist", netlist)
+    assert result.returncode != 0
+    assert not figure_lines(result.stdout)
+    assert "not the one extracted" in result.stderr
+
+
+def test_layout_like_its_extraction_gives_figures(cases, tmp_path):
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text(".subckt lu_near a b\nX0 a b b b sg13_lv_nmos w=1u l=0.13u\n.ends\n")
+    result = run_rules(cases, "lu_near", "--netlist", netlist)
+    assert result.returncode == 0, result.stderr
+    assert {match.group(1) for match in figure_lines(result.stdout)} == NAMES

@@ -28,13 +28,16 @@ output stage with NMOS diode and cross-coupled loads drives the latch and takes 
              |                      ^      ^                    |                        |
              +---------------------------------------- ibn -----+      samp, ramp_rst, sel
   vstart ---------------------------+      ramp_rst
-             \____ ramp_core (to be drawn as one cell) ____/
+             \____ ramp_core (drawn as one cell) ____/
 ```
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads, because no block is drawn yet. The corners
-are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C). Each figure names the run that made it:
+The ramp core (bias generator, ramp source, ramp capacitor and reset switch) is drawn, and every bench that
+instantiates it (conv, ramp, stability and power) simulates its netlist as extracted by Magic, with the wiring
+capacitance and no wire estimates. The other blocks are simulated as schematics with estimated wire loads. The
+column "Netlist" of the table says which. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff,
+1.32 V, 85 C). Each figure names the run that made it:
 
 - conv: `signoff sim signoff/coda_ramp.toml conv --corner tt,slow,fast --samples 0`, the whole circuit without
   mismatch;
@@ -48,48 +51,78 @@ are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff, 1.32 V, 85 C). Each
 The specification's limits are in signoff/coda_ramp.limits.toml, the project's own rows in signoff/coda_ramp.toml,
 and the figures not met yet in signoff/pending with their reasons.
 
-| Figure | Run | Limit | tt | slow | fast | Worst crossing |
-|---|---|---|---|---|---|---|
-| Code error at 0.15, 0.25 and 0.35 V, corrected (LSB) | conv | 1 at tt, 2 at every corner | 0.53 | 0.44 | 0.41 | not run |
-| Worst code error over five mismatch samples (LSB) | conv mismatch | 2 | 0.61 | not run | not run | not run |
-| Zero-scale count (mean of four) | conv | 4 to 40 | 11 | 12.75 | 9.25 | not run |
-| Full-scale count (mean of four) | conv | 190 to 250 | 219.25 | 242.25 | 196 | not run |
-| Codes at 0.15, 0.25 and 0.35 V | conv | | 46, 115, 184 | 51, 128, 204 | 40, 103, 165 | not run |
-| Ramp slope, worst 30 cycles from cycle 10 to 250 (%) | conv | 0.1 (target) | 0.033 | 0.021 | 0.008 | not run |
-| Ramp current change, 0.08 to 0.42 V (%) | ramp | 0.3 | 0.038 | 0.052 | 0.147 | 0.147 (ff 1.32 V 85 C wcs) |
-| Ramp core slope, worst 30 cycles (%) | ramp | 0.1 | 0.035 | 0.017 | 0.022 | 0.088 (ss 1.08 V -40 C bcs) |
-| Comparator delay spread, 0.1 to 0.4 V (ns) | comparator | 1 | 0.28 | 0.31 | 0.29 | 0.33 (ff 1.32 V -40 C) |
-| Preamp gain | preamp | 10 (plan) | 11.8 | 11.4 | 12.1 | 10.45 (ss 1.08 V 85 C) |
-| Preamp time constant (ns) | preamp | 1 (plan) | 0.84 | 0.80 | 0.87 | 0.93 (ss 1.08 V 85 C) |
-| Reference loop, ramp current overshoot (%) | stability | 8.8 | 0 | 0 | 0 | 0 (all) |
-| Hold error after the 84 ns track window (LSB) | sample_hold | 0.1 | 0.000 | 0.024 | 0.000 | 0.083 (ss 1.08 V 85 C) |
-| Pedestal, largest (mV) | sample_hold | 3 | 0.66 | 0.40 | 1.01 | 1.01 (ff 1.32 V -40 C) |
-| Hold droop over 540 ns, input stepped to the far end (LSB) | sample_hold | 0.1 | 0.001 | 0.001 | 0.074 | 0.072 (ff 1.08 V 85 C) |
-| Hold drift before the crossing (% of the ramp swing) | sample_hold | 0.1 | 0.0001 | 0.0001 | 0.0016 | 0.0013 (ff 1.32 V 85 C wcs) |
-| Noise at the comparator input, estimate (LSB rms) | noise | | 0.37 | 0.32 | 0.41 | not run |
-| Analog power (mW) | power | 1.0 in total at tt | 0.245 | | | |
-| Directed controller bench, failed checks and unknown outputs | logic | 0 | 0 and 0 | | | |
+| Figure | Run | Netlist | Limit | tt | slow | fast | Worst crossing |
+|---|---|---|---|---|---|---|---|
+| Code error at 0.15, 0.25 and 0.35 V, corrected (LSB) | conv | extracted core | 1 at tt, 2 at every corner | 0.37 | 0.44 | 0.45 | not run |
+| Worst code error over five mismatch samples (LSB) | conv mismatch | extracted core | 2 | 0.49 | not run | not run | not run |
+| Zero-scale count (mean of four) | conv | extracted core | 4 to 40 | 11.5 | 13.25 | 9.75 | not run |
+| Full-scale count (mean of four) | conv | extracted core | 190 to 250 | 219.75 | 242.75 | 196.75 | not run |
+| Codes at 0.15, 0.25 and 0.35 V | conv | extracted core | | 46, 116, 185 | 52, 128, 204 | 41, 103, 166 | not run |
+| Ramp slope, worst 30 cycles from cycle 10 to 250 (%) | conv | extracted core | 0.1 (target) | 0.024 | 0.018 | 0.008 | not run |
+| Ramp current change, 0.08 to 0.42 V (%) | ramp | extracted core | 0.3 | 0.038 | 0.052 | 0.146 | 0.146 (ff 1.32 V 85 C wcs) |
+| Ramp core slope, worst 30 cycles (%) | ramp | extracted core | 0.1 | 0.026 | 0.018 | 0.021 | 0.096 (ss 1.08 V -40 C bcs) |
+| vbc at release against cycle 250 (mV) | ramp | extracted core | 0.5 either way | -0.25 | -0.15 | -0.28 | -0.34 (ff 1.08 V 85 C) |
+| Ramp reset settling (ns) | ramp | extracted core | 40 | 23.9 | 23.4 | 23.5 | 36.6 (ss 1.08 V 85 C) |
+| Comparator delay spread, 0.1 to 0.4 V (ns) | comparator | schematic | 1 | 0.28 | 0.31 | 0.29 | 0.33 (ff 1.32 V -40 C) |
+| Preamp gain | preamp | schematic | 10 (plan) | 11.8 | 11.4 | 12.1 | 10.45 (ss 1.08 V 85 C) |
+| Preamp time constant (ns) | preamp | schematic | 1 (plan) | 0.84 | 0.80 | 0.87 | 0.93 (ss 1.08 V 85 C) |
+| Reference loop, ramp current overshoot (%) | stability | extracted core | 8.8 | 0 | 0 | 0 | 0 (all) |
+| Hold error after the 84 ns track window (LSB) | sample_hold | schematic | 0.1 | 0.000 | 0.024 | 0.000 | 0.083 (ss 1.08 V 85 C) |
+| Pedestal, largest (mV) | sample_hold | schematic | 3 | 0.66 | 0.40 | 1.01 | 1.01 (ff 1.32 V -40 C) |
+| Hold droop over 540 ns, input stepped to the far end (LSB) | sample_hold | schematic | 0.1 | 0.001 | 0.001 | 0.074 | 0.072 (ff 1.08 V 85 C) |
+| Hold drift before the crossing (% of the ramp swing) | sample_hold | schematic | 0.1 | 0.0001 | 0.0001 | 0.0016 | 0.0013 (ff 1.32 V 85 C wcs) |
+| Noise at the comparator input, estimate (LSB rms) | noise | schematic | | 0.37 | 0.32 | 0.41 | not run |
+| Analog power (mW) | power | extracted core | 1.0 in total at tt | 0.245 | | | |
+| Directed controller bench, failed checks and unknown outputs | logic | RTL | 0 | 0 and 0 | | | |
 
 Power counts only the analog macro; the controller's share needs the routed controller, which is not built yet,
 so the power row stays open. The noise figures are estimates from .noise at fixed operating points, because
-ngspice has no periodic noise analysis; the transient benches carry no noise. The full-scale count sits 7.75
-counts inside its window at slow and 6 at fast, so with the other pins nominal the window allows an iref about
-3% low or 3% high (counts scaled as 1/iref, an estimate, not a run). The preamp's offset (7.7 mV sigma in a
-mismatch trial) is larger than the plan's budget, and is on the pending list: over the five mismatch samples of
-conv at typical the zero-scale count ranges from 3.5 to 17.75 and the full-scale count from 211.75 to 225, so one
-sample's zero-scale count lies under the 4 of zero_scale_count, a row that the specification judges without
-mismatch.
+ngspice has no periodic noise analysis; the transient benches carry no noise. The full-scale count sits 7.25
+counts inside its window at slow and 6.75 at fast, so with the other pins nominal the window allows an iref about
+3% low or 3.5% high (counts scaled as 1/iref, an estimate, not a run). The preamp's offset (7.7 mV sigma in a
+mismatch trial) is larger than the plan's budget, and is on the pending list. Over the five mismatch samples of
+conv at typical the zero-scale count ranges from 10.25 to 20 and the full-scale count from 218.25 to 228.75. The
+same fixed seeds gave a zero-scale count of 3.5 in one sample while the core was still a schematic; the extracted
+core has its own devices, so the seeds now draw other values for every device, and the risk of the offset is
+unchanged.
 
 ![Ramp, held input, comparator and accepted codes of the conv run at typical](doc/conv_tt.png)
 
-The plot shows a conv run at typical on the schematic, drawn by `make plot` (coda_ramp/plot_conv.py) from the
+The plot shows a conv run at typical with the schematic core (before the core was drawn), drawn by `make plot` (coda_ramp/plot_conv.py) from the
 waveforms of `make conv`, or of `make test` when make conv has not been run. The four zero-scale and four
 full-scale conversions come first, then the three inputs. The two results after each change of test are
 discarded, so they carry no label, and the first result after power-up is discarded too.
 
 The conv run at typical simulates 10.40 us, a 400 ns power-up and sixteen conversions. In the conv run named above,
-with two other conv runs beside it on this machine, ngspice took 436 s (its own "Total elapsed time"), about 27 s a
-conversion against the plan's budget of 40 s of one core.
+with seven other conv runs beside it on this machine, ngspice took 503 s (its own "Total elapsed time"), about 31 s
+a conversion against the plan's budget of 40 s of one core.
+
+## Drawn core
+
+![Layout of the ramp core](doc/ramp_core_layout.png)
+
+The ramp core is drawn as the one cell ramp_core by layout/ramp_core.py, a gdstk script that places the kit's
+PCells (made one at a time in KLayout by layout/pcells.py) and draws every wire. `make layout` writes
+build/gds/ramp_core.gds, and `make layout_plot` redraws the picture above (layout/plot_layout.py). The cell is
+145.7 by 138.8 um (20,212 um2), and Magic extracts 595 fF of wiring capacitance from it, 14 fF of it on the ramp.
+
+The four reference units and the ramp's output unit of the mirror share one row in the order dummy, ref, ref,
+out, ref, ref, dummy, so they have one centroid, and their cascodes lie in the row below in the same order. The
+NMOS sink units lie in the order diode, sink, sink, diode and the preamp-tail units in the order unit, unit,
+diode, unit, unit, each group between shorted dummies, and the two follower feeds and the sink and preamp legs
+stand side by side as pairs. Each row has a channel of Metal3 tracks above it for the
+sources and drains and one below it for the gates, and Metal4 trunks join the channels. A substrate-tie ring
+surrounds the core, tie strips run beside every well, and each well has its own tie ring. The bias trunks are
+kept apart from the reset logic by ground and supply trunks, the ramp track lies between the switches and the
+capacitor under a ground track, and the reset logic sits in its own rows at the bottom, with short trunks over
+its own pins. doc/failures/layout_bias_trunk_coupling.rst and layout_switched_node_wiring.rst tell how the
+first extractions failed and how the layout was changed.
+
+`signoff run signoff/ramp_core.toml` (kind analog, ramp_core alone at tt, slow and fast) runs KLayout's DRC,
+Magic's extraction with netgen's LVS, and the ramp bench on the extraction, with the row ramp_current_change at
+slow (0.052% against 0.3%). Its command bench layout_rules runs our own checks of two kit rules on the same layout
+(below), and its planted fault draws one reference unit's drain on the ramp's output net, which LVS must catch.
+The last run read SIGNOFF PASS.
 
 ## Sign-off
 
@@ -102,13 +135,14 @@ signed off.
 ## Set-up and use
 
 The project needs `signoff`, ngspice 45 with its d_cosim code model and the Icarus Verilog bridge, Icarus Verilog
-13, the IHP SG13G2 kit under PDK_ROOT, GNU make and Python 3.11. The Python packages (numpy, pytest, matplotlib,
-pinned in requirements.txt) are installed by the Makefile. Two commands do all of the set-up on a fresh machine:
+13, the IHP SG13G2 kit under PDK_ROOT, KLayout's Python module in PYTHON_EXE (/opt/eda/bin/python3 by default), GNU
+make and Python 3.11. The Python packages (numpy, pytest, matplotlib and gdstk, pinned in requirements.txt) are
+installed by the Makefile. Two commands do all of the set-up on a fresh machine:
 
 | Command | What it does | Time on this machine |
 |---|---|---|
 | `make conv` | builds the controller for d_cosim and runs the whole circuit at typical without mismatch: sixteen conversions at transistor level, printing the test counts, the three codes and the corrected code error | 7 min 23 s for the conv run named above, which ran the three corners side by side |
-| `make test` | runs the measurement tests (pytest) and then `signoff run signoff/coda_ramp.toml`, which runs every bench that a row uses at every corner, conv's five mismatch samples at tt and the two planted faults, and uses every core the machine gives it; the noise bench has no row, so it runs only with `signoff sim` | 9 min 49 s for the whole of `.ci/run` on a clean clone on 8 cores (9 min 3 s of it in the sign-off's bench runs, 38 s in the faults) |
+| `make test` | draws the core, runs the tests (pytest), then `signoff run signoff/ramp_core.toml` (DRC, LVS, extraction, the ramp bench on the extracted core, the layout rule checks and the layout fault) and `signoff run signoff/coda_ramp.toml`, which runs every bench that a row uses at every corner, conv's five mismatch samples at tt and the two planted circuit faults, and uses every core the machine gives it; the noise bench has no row, so it runs only with `signoff sim` | 9 min 49 s for the whole of `.ci/run` on a clean clone on 8 cores (9 min 3 s of it in the sign-off's bench runs, 38 s in the faults) |
 
 CI (`.ci/run`) installs what it uses, builds everything from source and runs `make test`.
 
@@ -116,7 +150,7 @@ Other targets: `make logic` runs the directed controller bench in Icarus, `make 
 sg13_lv devices into build/gmid from ngspice sweeps, `make conv CORNER=slow` runs the conversions at another
 corner, `make plot` redraws doc/conv_tt.png from the last conv run at typical, `make crossings` runs the ramp,
 sample_hold, comparator, stability and preamp benches at the nine crossings and rewrites the table in
-doc/crossings.rst (21 min 16 s on this machine, with other runs beside it), and `make op` prints the operating point of every device at the three
+doc/crossings.rst (22 min 18 s on this machine, with other runs beside it), and `make op` prints the operating point of every device at the three
 corners and nine crossings. A single bench runs with `signoff sim signoff/coda_ramp.toml BENCH --corner tt`
 (BENCH one of conv, ramp, comparator, preamp, sample_hold, stability, noise, power, logic). The planted circuit
 faults (tests/faults/) are patches that `signoff run` applies to a copy of the project, each against the row it
@@ -124,11 +158,13 @@ must fail.
 
 `make layout_rules` runs our own checks of two kit rules on the drawn core, build/gds/ramp_core.gds, with the
 klayout module of PYTHON_EXE (/opt/eda/bin/python3). It prints one line for each violation and the two counts
-layout_rules.lu_b_violations and layout_rules.wide_spacing_violations, and it fails without counts when the file or
-cell can't be read. LU.b is taken as the Euclidean distance from every point of an N+ active in PWell to the
-nearest substrate tie, which is stricter than the kit's own deck (octagonal growth, and a part passes there if any
-of it is within reach). The wide-metal spacing (M1.e, M1.f, M2.e to M5.f and TM2.bR) follows the kit's deck but
-also reports the gap between two wide lines, which the deck misses because its check is shielded.
+lu_b_violations and wide_spacing_violations, and it fails without counts when the file or cell can't be read. Run
+by the sign-off, it also reads the extracted netlist and fails when the layout's gate count differs from the
+netlist's transistor count, so the layout measured is the one extracted. LU.b is taken as the Euclidean distance
+from every point of an N+ active in PWell to the nearest substrate tie, which is stricter than the kit's own deck
+(octagonal growth, and a part passes there if any of it is within reach). The wide-metal spacing (M1.e, M1.f,
+M2.e to M5.f and TM2.bR) follows the kit's deck but also reports the gap between two wide lines, which the deck
+misses because its check is shielded. On the drawn core both counts are 0.
 
 ## Ports
 
@@ -178,8 +214,9 @@ count of 117 then has an error of +0.5 LSB.
 | blocks/ | one hand-written SPICE subcircuit a block: bias_gen, ramp_source, ramp_core, test_mux, sample_hold, preamp, latch and the analog top coda_ramp |
 | rtl/ | the controller in SystemVerilog and its d_cosim wrapper |
 | benches/ | ngspice decks (conv, ramp, comparator, preamp, sample_hold, stability, noise, power, operating_point) and the directed controller bench |
+| layout/ | the gdstk script that draws the ramp core, the PCell maker it calls in KLayout, and the layout picture's script |
 | coda_ramp/ | Python: waveform reading, the measurement of each bench, the crossings table, the operating-point table, the conv plot, the gm/ID tables and the layout rule checks |
-| tests/ | pytest tests of the measurements and the layout rules; tests/cases/ draws the small rule layouts, tests/faults/ holds the planted circuit faults |
-| signoff/ | the sign-off configuration, the copy of the locked limits, and the pending list |
+| tests/ | pytest tests of the measurements and the layout rules; tests/cases/ draws the small rule layouts, tests/faults/ holds the planted circuit and layout faults |
+| signoff/ | the sign-off configurations (the whole macro, and the drawn core alone), the copy of the locked limits, and the pending list |
 | crossings/ | the configuration of the nine crossings, run outside CI by make crossings |
-| doc/ | the design review, the crossings, stability, noise and operating-point record, and a note for each design failure met |
+| doc/ | the design review, the crossings, stability, noise and operating-point record, a note for each design failure met, and the plots |
