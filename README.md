@@ -130,7 +130,9 @@ The project needs the sign-off command `signoff`, installed on the design machin
 judges what the project builds against the locked limits; it builds nothing itself. The last line of
 `signoff run signoff/coda_ramp.toml` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 every failing item is on the pending list, signoff/pending, which CI prints; a design with open items is not
-signed off.
+signed off. There are two configurations, and CI runs both: signoff/coda_ramp.toml holds the whole macro with
+the locked limits, and signoff/ramp_core.toml the drawn core alone, with its DRC, LVS, extraction and own rows.
+Each has its own verdict line, and the macro is signed off only when both read SIGNOFF PASS.
 
 ## Set-up and use
 
