@@ -37,6 +37,10 @@ GATE_Y = -0.40
 
 PORTS = ["vdd", "vss", "iref", "ramp_rst", "vstart", "ramp", "ibn"]
 
+# Inner nets that the benches probe carry a text label (no pin), under their flat names, so a
+# probe still finds them when a layout fault breaks the match with the schematic.
+PROBED = {"vbc": "vbc", "vbp": "vbp", "nref": "xbias_nref", "nsrc": "xsource_nsrc"}
+
 # name, kind, w, l, ng, drain, gate, source, body
 DEVICES = [
     # bias generator
@@ -466,6 +470,8 @@ def draw(core):
         if net in PORTS:
             y1 = ring_top + 1.5
             core.label(METAL4, net, x - TRUNK_WIDTH / 2, y1 - 0.6, x + TRUNK_WIDTH / 2, y1)
+        elif net in PROBED:
+            core.cell.add(gdstk.Label(PROBED[net], (x, y1), layer=METAL4[0], texttype=TEXT))
         core.rect(METAL4, x - TRUNK_WIDTH / 2, y0 - 0.15, x + TRUNK_WIDTH / 2, y1)
 
     # Ground shields between the bias trunks, the switched analog trunks and the reset input

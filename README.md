@@ -154,9 +154,12 @@ corner, `make plot` redraws doc/conv_tt.png from the last conv run at typical, `
 sample_hold, comparator, stability and preamp benches at the nine crossings and rewrites the table in
 doc/crossings.rst (22 min 18 s on this machine, with other runs beside it), and `make op` prints the operating point of every device at the three
 corners and nine crossings. A single bench runs with `signoff sim signoff/coda_ramp.toml BENCH --corner tt`
-(BENCH one of conv, ramp, comparator, preamp, sample_hold, stability, noise, power, logic). The planted circuit
-faults (tests/faults/) are patches that `signoff run` applies to a copy of the project, each against the row it
-must fail.
+(BENCH one of conv, ramp, comparator, preamp, sample_hold, stability, noise, power, logic). The planted faults
+(tests/faults/) are patches that `signoff run` applies to a copy of the project, each against the row or check it
+must fail. The hold switch's gate fault patches the sample-and-hold's schematic. The ramp cascode's gate fault
+and the mirror unit's drain fault patch the layout script, because the ramp core is simulated as drawn, and the
+copy redraws the core before the runs. The core labels the inner nets that the ramp bench probes (vbc, vbp and
+the mirror's two drains), so the probes still reach them when a layout fault breaks the match with the schematic.
 
 `make layout_rules` runs our own checks of two kit rules on the drawn core, build/gds/ramp_core.gds, with the
 klayout module of PYTHON_EXE (/opt/eda/bin/python3). It prints one line for each violation and the two counts
