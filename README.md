@@ -36,7 +36,9 @@ output stage with NMOS diode and cross-coupled loads drives the latch and takes 
 The ramp core (bias generator, ramp source, ramp capacitor and reset switch) is drawn, and every bench that
 instantiates it (conv, ramp, stability and power) simulates its netlist as extracted by Magic, with the wiring
 capacitance and no wire estimates. The other blocks are simulated as schematics with estimated wire loads. The
-column "Netlist" of the table says which. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff,
+column "Netlist" of the table says which. The sign-off's own values table (spec/values.csv) marks a row
+"schematic" whenever any block of its bench is a schematic, so it marks the conv rows so too; its notes list the
+blocks simulated from their SPICE netlists, and ramp_core is not among them. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff,
 1.32 V, 85 C). Each figure names the run that made it:
 
 - conv: `signoff sim signoff/coda_ramp.toml conv --corner tt,slow,fast --samples 0`, the whole circuit without
@@ -144,7 +146,7 @@ installed by the Makefile. Two commands do all of the set-up on a fresh machine:
 | Command | What it does | Time on this machine |
 |---|---|---|
 | `make conv` | builds the controller for d_cosim and runs the whole circuit at typical without mismatch: sixteen conversions at transistor level, printing the test counts, the three codes and the corrected code error | 7 min 23 s for the conv run named above, which ran the three corners side by side |
-| `make test` | draws the core, runs the tests (pytest), then `signoff run signoff/ramp_core.toml` (DRC, LVS, extraction, the ramp bench on the extracted core, the layout rule checks and the layout fault) and `signoff run signoff/coda_ramp.toml`, which runs every bench that a row uses at every corner, conv's five mismatch samples at tt and the two planted circuit faults, and uses every core the machine gives it; the noise bench has no row, so it runs only with `signoff sim` | 9 min 49 s for the whole of `.ci/run` on a clean clone on 8 cores (9 min 3 s of it in the sign-off's bench runs, 38 s in the faults) |
+| `make test` | draws the core, runs the tests (pytest), then `signoff run signoff/ramp_core.toml` (DRC, LVS, extraction, the ramp bench on the extracted core, the layout rule checks and the layout fault) and `signoff run signoff/coda_ramp.toml`, which runs every bench that a row uses at every corner, conv's five mismatch samples at tt and the two planted circuit faults, and uses every core the machine gives it; the noise bench has no row, so it runs only with `signoff sim` | 13 min 52 s for the whole of `.ci/run` on a clean clone on 8 cores with an empty HOME, at the commit that planted the ramp cascode fault in the layout script: about 50 s for signoff/ramp_core.toml, then 12 min 19 s in the bench runs of signoff/coda_ramp.toml and 37 s in its faults |
 
 CI (`.ci/run`) installs what it uses, builds everything from source and runs `make test`.
 
