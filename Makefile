@@ -49,7 +49,7 @@ CONV_TT := $(firstword $(wildcard build/signoff/coda_ramp.sim.conv/spec/conv/tt/
 
 plot: setup
 	$(PYTHON) -m coda_ramp.plot_conv $(CONV_TT) doc/conv_tt.png \
-		"conv at tt, schematic: accepted codes over each strobe"
+		"conv at tt, extracted ramp core: accepted codes over each strobe"
 
 test: setup rtl layout
 	$(PYTHON) -m pytest -q tests

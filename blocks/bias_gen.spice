@@ -22,8 +22,8 @@ xcvbp vdd vbp vdd vdd sg13_lv_pmos w=10u l=10u     $ about 1.3 pF of gate, inver
 * The follower is held in weak inversion, so its VSG stays under VT and its source sits about
 * one VOV below vdd. Its own well keeps body effect out of that VSG. The feed devices therefore
 * work in triode, at a VSD of about one VOV.
-* The ramp reset kicks vbc by about 4 mV through the cascode's drain. The diode leg and the
-* light cascode gates bring it back within 0.1 mV in 67 to 84 ns, before the ramp is released.
+* The ramp reset kicks vbc by 3 to 4 mV through the cascode's drain. The diode leg and the light
+* cascode gates bring it back to within 0.15 to 0.34 mV of its late value by the release, 104 ns later.
 xmfeed1 nfol vbp vdd vdd sg13_lv_pmos w=10u l=2u      $ 2.3 to 2.4 uA each in triode, VSD 0.10 to 0.14 V
 xmfeed2 nfol vbp vdd vdd sg13_lv_pmos w=10u l=2u
 xmfol vss vbp nfol nfol sg13_lv_pmos w=160u l=4u ng=16  $ 1.5 to 2.1 uA, VSG 8 to 45 mV under VT, gm/ID 22 to 35

@@ -19,7 +19,7 @@ xcdump vdd dump vdd vdd sg13_lv_pmos w=2u l=2u           $ about 60 fF, keeps th
 * few tens of mV instead of taking the whole swing.
 xmdis1 ramp pulse ndis vss sg13_lv_nmos w=1u l=0.13u     $ stacked, so the pair leaks about 0.3 nA at 0.42 V at fast
 xmdis2 ndis pulse vss vss sg13_lv_nmos w=1u l=0.13u
-xmrst ramp late vstart vss sg13_lv_nmos w=2.5u l=0.13u   $ settles the ramp to 0.1 LSB within 34 ns of reset at every corner and crossing
+xmrst ramp late vstart vss sg13_lv_nmos w=2.5u l=0.13u   $ settles the ramp to 0.1 LSB within 37 ns of reset at every corner and crossing
 
 * reset timing
 * rst_b and rst_d order the steering switches. del rises 15 ns after reset, which ends the

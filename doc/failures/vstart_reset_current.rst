@@ -26,8 +26,10 @@ The follower preamp moved the counts to 239.5, 217 and 194.75 (4.75 counts insid
 capacitor grew again, to 48 um a side (3.45 pF). The vstart switch then grew from 1.5 to 2.5 um, because
 the ramp took 40.5 ns to settle after reset at ss, 1.08 V, 85 C against the 40 ns row
 (ramp_reset_settling), and the steering switch from 0.7 to 3 um
-(doc/failures/ramp_top_straightness_crossing.rst). On the present design
-``signoff sim signoff/coda_ramp.toml conv --corner tt,slow,fast --samples 0`` reads full-scale counts of
+(doc/failures/ramp_top_straightness_crossing.rst). With the schematic core,
+``signoff sim signoff/coda_ramp.toml conv --corner tt,slow,fast --samples 0`` read full-scale counts of
 219.25, 242.25 and 196 at tt, slow and fast (7.75 counts inside at slow, 6 at fast), -136, +55 and
--184 fC a frame into vstart, and a largest move of the pin of 8.7, 2.7 and 11.9 mV behind its 100 ohm. The
-ramp bench reads a reset settling of 34 ns at most over the corners and crossings.
+-184 fC a frame into vstart, and a largest move of the pin of 8.7, 2.7 and 11.9 mV behind its 100 ohm, and
+the ramp bench a reset settling of 34 ns at most over the corners and crossings. With the extracted core the
+same conv run reads 219.75, 242.75 and 196.75 counts and -163, -12 and -196 fC, and the ramp bench 36.6 ns
+at most over the crossings (ss, 1.08 V, 85 C).

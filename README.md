@@ -90,7 +90,7 @@ unchanged.
 
 ![Ramp, held input, comparator and accepted codes of the conv run at typical](doc/conv_tt.png)
 
-The plot shows a conv run at typical with the schematic core (before the core was drawn), drawn by `make plot` (coda_ramp/plot_conv.py) from the
+The plot shows a conv run at typical with the extracted ramp core, drawn by `make plot` (coda_ramp/plot_conv.py) from the
 waveforms of `make conv`, or of `make test` when make conv has not been run. The four zero-scale and four
 full-scale conversions come first, then the three inputs. The two results after each change of test are
 discarded, so they carry no label, and the first result after power-up is discarded too.
@@ -145,8 +145,8 @@ installed by the Makefile. Two commands do all of the set-up on a fresh machine:
 
 | Command | What it does | Time on this machine |
 |---|---|---|
-| `make conv` | builds the controller for d_cosim and runs the whole circuit at typical without mismatch: sixteen conversions at transistor level, printing the test counts, the three codes and the corrected code error | 7 min 23 s for the conv run named above, which ran the three corners side by side |
-| `make test` | draws the core, runs the tests (pytest), then `signoff run signoff/ramp_core.toml` (DRC, LVS, extraction, the ramp bench on the extracted core, the layout rule checks and the layout fault) and `signoff run signoff/coda_ramp.toml`, which runs every bench that a row uses at every corner, conv's five mismatch samples at tt and the two planted circuit faults, and uses every core the machine gives it; the noise bench has no row, so it runs only with `signoff sim` | 13 min 52 s for the whole of `.ci/run` on a clean clone on 8 cores with an empty HOME, at the commit that planted the ramp cascode fault in the layout script: about 50 s for signoff/ramp_core.toml, then 12 min 19 s in the bench runs of signoff/coda_ramp.toml and 37 s in its faults |
+| `make conv` | builds the controller for d_cosim and runs the whole circuit at typical without mismatch: sixteen conversions at transistor level, printing the test counts, the three codes and the corrected code error | 8 min 33 s at e953bdd, alone on the machine |
+| `make test` | draws the core, runs the tests (pytest), then `signoff run signoff/ramp_core.toml` (DRC, LVS, extraction, the ramp bench on the extracted core, the layout rule checks and the layout fault) and `signoff run signoff/coda_ramp.toml`, which runs every bench that a row uses at every corner, conv's five mismatch samples at tt and the two planted circuit faults, and uses every core the machine gives it; the noise bench has no row, so it runs only with `signoff sim` | 12 min 23 s for the whole of `.ci/run` on a clean clone on 8 cores with an empty HOME, at e953bdd: about 50 s for signoff/ramp_core.toml, then 10 min 47 s in the bench runs of signoff/coda_ramp.toml and 42 s in its faults |
 
 CI (`.ci/run`) installs what it uses, builds everything from source and runs `make test`.
 
