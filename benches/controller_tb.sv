@@ -152,7 +152,7 @@ module controller_tb;
 
         $display("strobes = %0d", strobes);
         $display("directed_failures = %0d", failures);
-        $display("unknown_outputs = %0d", unknown_outputs);
+        $display("directed_unknown_outputs = %0d", unknown_outputs);
         $finish(0);
     end
 

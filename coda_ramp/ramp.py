@@ -63,7 +63,8 @@ def last_outside(t, y, start, stop, target, band):
 
 def frame_figures(t, ramp, reset, vbc, charge):
     """Figures of three frames after a long reset, as name and value. vbc is judged against its value at
-    cycle 250 of the third count, and the ramp against its level at the end of the second reset."""
+    cycle 250 of the third count, and the ramp against its level at the end of the second reset. The slope
+    (cycles 10 to 250) and the level at cycle 0 of the third count feed the model."""
     t = np.asarray(t, float)
     threshold = float(np.max(reset)) / 2
     releases = crossings(t, reset, threshold, "fall")
@@ -87,6 +88,8 @@ def frame_figures(t, ramp, reset, vbc, charge):
     window = (t >= start) & (t < stop)
     return {
         "slope_deviation_pct": max(slope_deviation(second), slope_deviation(steady)),
+        "slope_mv": 1e3 * slope[1],
+        "count_start_mv": 1e3 * steady[0],
         "first_frame_slope_pct": 100 * (slope[0] / slope[1] - 1),
         "first_step_ratio": (steady[1] - steady[0]) / slope[1],
         "vbc_kick_mv": 1e3 * (value_at(t, vbc, start - 1e-9) - float(np.min(vbc[window]))),

@@ -31,14 +31,16 @@ the item is on the pending list (signoff/pending) under that part.
      - The controller starts at cycle 256 after reset and synchronises test and en at cycles 250 and 256. The conv
        measurement ties every strobe to the sample window 536 ns before it and fails on a window without a strobe.
      - tests/test_conv.py (missing strobe, late strobe); the directed controller bench (logic bench, row
-       controller_directed); the self-checking bench around the model is not built yet
+       controller_directed); the self-checking bench around the model (logic bench, row logic_bench), which
+       checks every result of 600 random frames against the sample it reports
    * - R3
      - With single test counts the typical code error reaches 0.83 to 1.0 LSB over phase, so codes_typical can
        fail by chance.
      - binding row without margin
      - Each test count is the mean of four conversions with the pin stepped by a quarter count.
-     - conv prints the four counts of each pin (zs_count_1 to 4, fs_count_1 to 4); the model's phase sweep is not
-       built yet
+     - conv prints the four counts of each pin (zs_count_1 to 4, fs_count_1 to 4); the model bench adds 0 to
+       1.875 ns to the comparator delay in 16 steps and prints the worst corrected code error over them
+       (model.phase_error_lsb, 0.53 LSB at tt with the parameters of the extracted core)
    * - R4
      - A code error in raw counts reads 11% low at the fast corner's gain.
      - 2 LSB rows pass falsely
@@ -63,12 +65,18 @@ the item is on the pending list (signoff/pending) under that part.
      - CI time
      - The controller starts at cycle 256, and a whole-circuit conversion must simulate in at most 40 s of one core.
      - conv at typical prints its CPU time (rusage in the run log); the present circuit took 436 s for sixteen
-       conversions, 27 s each, with two other conv runs beside it (README, Results)
+       conversions, 27 s each, with two other conv runs beside it (README, Results). The model bench converts
+       only the three codes on transistors (benches/model_codes.sp, 147 s of ngspice at slow) and took 5 min 40 s
+       a corner with its block benches and the model, three corners side by side with a conv run
+       (``signoff sim signoff/coda_ramp.toml model --corner tt,slow,fast --samples 0 -j 3``). The faults aim at
+       the ramp, sample_hold and logic benches. The sign-off run records each bench's wall time in its report.
    * - R8
      - Sixteen free-running flops plus clock gates, tree and wires bring the controller to about 0.5 mW.
      - margin only
      - The controller's share is 0.55 mW with its tree, the analog share 0.3 mW.
-     - power bench (analog_mw); the routed controller's report is not built yet
+     - power bench (row power, total_mw): the analog macro's ngspice figure plus report_power of the routed
+       controller with the activity of a gate-level simulation of the routed netlist, 0.245 + 0.486 =
+       0.731 mW at tt (D9)
    * - S1
      - Once en has stopped the controller, the first en synchroniser flop, clocked only at cycle 250, never sees en
        rise again, so the controller waits forever.
@@ -224,6 +232,38 @@ coarse-fine plan"), and drawing the core met three design failures of its own, L
      - 32 fF of wiring on the reset-timing delay node lengthened reset settling at slow from 24.1 to 33.4 ns.
      - The reset logic's trunks sit over their own pins (doc/failures/layout_switched_node_wiring.rst).
      - ramp bench row ramp_reset_settling (23.4 ns at slow)
+
+Controller and model
+--------------------
+
+The review of the first circuit also read the controller through synthesis (D9 and D10 of the Design review of
+the Coda-Ramp plan, section "Review of the first circuit"). Both were repaired in the RTL before the flow was
+built. The figures are from ``signoff sim signoff/coda_ramp.toml power --corner tt`` and
+``signoff sim signoff/coda_ramp.toml flow --corner tt``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - Failing case
+     - Fix
+     - Test or run
+   * - D9
+     - All 43 flip-flops of the controller ran on the free-running 500 MHz clock; through the stock flow the
+       routed controller read 1.568 mW against its 0.55 mW share, so the power row failed.
+     - Six flops stay on the free-running clock (the low three count bits, the comparator synchroniser and
+       the overhead flag); the upper count bits, the capture and every overhead register sit behind three of
+       the kit's clock gates, and the clock tree is built of small buffers without latency balancing
+       (doc/failures/controller_clock_power.rst).
+     - power bench, row power: logic_mw 0.486, total_mw 0.731 at tt
+   * - D10
+     - The decode of the 9-bit cycle count drove 28 loads through one nor3; the unplaced synthesis read
+       -1.24 ns of setup slack at slow with a 5% derate.
+     - The frame events are decoded a cycle early into registers, so each path is a flop, a gate or two and
+       a flop; the counter waits by holding bit 0 alone (doc/failures/controller_decode_timing.rst).
+     - flow bench, rows flow_setup_slack, flow_hold_slack and flow_violations: setup 0.266 ns at slow, hold
+       0.106 ns at fast, 0 routing and antenna violations
 
 Loops
 -----

@@ -123,6 +123,16 @@ def test_frame_figures_read_known_settling_and_charge():
     assert figures["vstart_charge_fc"] == pytest.approx(-140, rel=1e-6)
     assert figures["slope_deviation_pct"] == pytest.approx(0.0, abs=1e-6)
     assert figures["first_step_ratio"] == pytest.approx(1.0, rel=1e-6)
+    assert figures["slope_mv"] == pytest.approx(STEP * 1e3, rel=1e-6)
+    # The record's reset is a step between two points, so the release reads half a point early.
+    assert figures["count_start_mv"] == pytest.approx((0.08 + (4 - 0.05) * STEP) * 1e3, rel=1e-5)
+
+
+def test_slope_and_count_start_follow_the_steady_frame():
+    figures = ramp.frame_figures(*frames(first_gain=0.5))
+    assert figures["slope_mv"] == pytest.approx(STEP * 1e3, rel=1e-6)
+    figures = ramp.frame_figures(*frames(bump=(2, 0.01)))
+    assert figures["slope_mv"] == pytest.approx(STEP * 1e3 * (1 + 0.01 * 30 / 240), rel=1e-4)
 
 
 def test_first_frame_slope_has_its_sign():

@@ -15,6 +15,10 @@ of its slow vbc (doc/failures/ramp_reset_kick_vbc.rst), and its first two result
 bias does not depend on en or on rst_n, and the ramp bench shows that the first count after a 1.5 us
 reset has a slope within 0.007 to 0.011% of the later ones at tt, slow and fast.
 
+These times are from the schematic core. With the extracted core, conv in the sign-off run reads 437 ns for vbp
+and 263 ns for vbc at typical, 385 and 271 ns at slow and 469 and 119 ns at fast, so still only the first
+result is unsettled.
+
 The rule is therefore to discard the first valid result after power-up, on top of the two after any
 change of test. A reset or a rising en with the supply up needs no discard. The conv bench drops
 exactly that result and prints unsettled_kept, the number of kept results whose count began before

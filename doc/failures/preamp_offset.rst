@@ -51,8 +51,48 @@ present design reads, over its five mismatch samples, delays at 0.1 V of 2.5 to 
 without mismatch. On the bench's ramp of 0.735 mV/ns that is as if the crossing moved by 0.9 to 11.2 mV,
 which is of the same size as before. The offset stays on the pending list.
 
-``signoff sim signoff/coda_ramp.toml conv --corner tt --samples 5`` shows what the offset does to the test
-counts: over its five samples the zero-scale count ranges from 3.5 to 17.75 and the full-scale count from
-211.75 to 225 (11 and 219.25 without mismatch), while the corrected code error stays at 0.37 to 0.61 LSB.
-One sample's zero-scale count lies under the 4 counts of zero_scale_count, a row that the specification
-judges without mismatch.
+``signoff sim signoff/coda_ramp.toml conv --corner tt --samples 5`` with the ramp core still a schematic
+showed what the offset does to the test counts: over its five samples the zero-scale count ranged from 3.5
+to 17.75 and the full-scale count from 211.75 to 225 (11 and 219.25 without mismatch), while the corrected
+code error stayed at 0.37 to 0.61 LSB. One sample's zero-scale count lay under the 4 counts of
+zero_scale_count, a row that the specification judges without mismatch. With the extracted core the same
+run (and the CI run) reads a zero-scale count of 10.25 to 20, a full-scale count of 218.25 to 228.75 and a
+code error of 0.16 to 0.49 LSB; the extracted core has its own devices, so the seeds draw other values.
+
+Attempts
+--------
+
+The three wider pairs of the table above are the recorded attempts at the plan's budget of 6 mV for every
+offset together. Each is from the offset trial deck (20 fixed-seed samples, typical, schematic) and the AC
+trial (0.25 V common mode, latch load, typical, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Offset sigma (mV)
+     - Gain
+     - Time constant (ns)
+     - Against the plan
+   * - 1: pair 16/0.3 um, cross-coupled ratios 0.65
+     - 5.1
+     - 10.2
+     - 1.04
+     - offset alone takes 85% of the 6 mV budget, time constant over 1 ns
+   * - 2: pair 16/0.5 um, loads 6/0.2 um, ratio 0.6
+     - 4.1
+     - 12.0
+     - 1.41
+     - time constant 41% over 1 ns
+   * - 3: pair 24/0.5 um, loads 6/0.2 um, ratio 0.75
+     - 3.4
+     - 18.1
+     - 2.01
+     - time constant twice the target
+
+The offset falls as the square root of the pair's area, but the pair's capacitance loads the followers, so
+the time constant grows about as fast as the offset falls. By that trend, halving the offset within 1 ns would
+need roughly twice the preamp's current against the plan's 0.1 mW for it (an estimate from the trials, not
+a run). The best figure that keeps the plan's gain and
+time constant is the kept design's 7.7 mV, and the target stays on the pending list as missed after three
+attempts.

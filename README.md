@@ -31,6 +31,9 @@ output stage with NMOS diode and cross-coupled loads drives the latch and takes 
              \____ ramp_core (drawn as one cell) ____/
 ```
 
+The datasheet (doc/datasheet.rst) is written for a chip team integrating the macro: pins with their levels and
+loads, the frame, the test-mode procedure with an example, and every figure with its source.
+
 ## Results
 
 The ramp core (bias generator, ramp source, ramp capacitor and reset switch) is drawn, and every bench that
@@ -46,7 +49,8 @@ blocks simulated from their SPICE netlists, and ramp_core is not among them. The
 - conv mismatch: `signoff sim signoff/coda_ramp.toml conv --corner tt --samples 5`, five fixed-seed mismatch
   samples at typical only, which is also what `signoff run` (and so CI) runs for codes_mismatch;
 - block benches: `signoff sim signoff/coda_ramp.toml BENCH --corner tt,slow,fast --samples 0` with BENCH one of
-  ramp, comparator, preamp, sample_hold, stability, noise, and power and logic at tt;
+  ramp, comparator, preamp, sample_hold, stability, noise and model, and power, logic and flow at tt (the flow
+  bench times its own slow and fast Liberty corners in one run);
 - crossings: `make crossings`, the worst value over the nine crossings of process, supply, temperature and
   passives (doc/crossings.rst).
 
@@ -74,11 +78,21 @@ and the figures not met yet in signoff/pending with their reasons.
 | Hold droop over 540 ns, input stepped to the far end (LSB) | sample_hold | schematic | 0.1 | 0.001 | 0.001 | 0.074 | 0.072 (ff 1.08 V 85 C) |
 | Hold drift before the crossing (% of the ramp swing) | sample_hold | schematic | 0.1 | 0.0001 | 0.0001 | 0.0016 | 0.0013 (ff 1.32 V 85 C wcs) |
 | Noise at the comparator input, estimate (LSB rms) | noise | schematic | | 0.37 | 0.32 | 0.41 | not run |
-| Analog power (mW) | power | extracted core | 1.0 in total at tt | 0.245 | | | |
-| Directed controller bench, failed checks and unknown outputs | logic | RTL | 0 | 0 and 0 | | | |
+| Analog power (mW) | power | extracted core | | 0.245 | | | |
+| Controller power, routed, with the activity of its gate-level simulation (mW) | power | routed controller | 0.55 (plan) | 0.486 | | | |
+| Total power (mW) | power | extracted core and routed controller | 1.0 at tt | 0.731 | | | |
+| Model against transistors, largest raw-code difference at 0.15, 0.25 and 0.35 V (counts) | model | model and extracted core | 1 | 0 | 1 | 1 | not run |
+| Model INL, worst over 16 delay phases (LSB) | model | model | 0.5 (stretch) | 0.019 | 0.013 | 0.049 | not run |
+| Model DNL, worst over 16 delay phases (LSB) | model | model | 0.3 (stretch) | 0.007 | 0.005 | 0.008 | not run |
+| Model code error against its own test counts, worst over 16 delay phases (LSB) | model | model | | 0.53 | 0.48 | 0.63 | not run |
+| Controller bench around the model, failed checks (376 results) | logic | RTL and model | 0 | 0 | | | |
+| Reset test, unknown output samples (415,850 samples) | logic | RTL | 0 | 0 | | | |
+| Directed controller bench, failed checks | logic | RTL | 0 | 0 | | | |
+| Setup slack of the routed controller at slow and fast, 5% derate (ns) | flow | routed controller | 0 | | 0.266 | 0.764 | |
+| Hold slack of the routed controller at slow and fast, 5% derate (ns) | flow | routed controller | 0 | | 0.252 | 0.106 | |
+| Routing and antenna violations of the routed controller | flow | routed controller | 0 | 0 | | | |
 
-Power counts only the analog macro; the controller's share needs the routed controller, which is not built yet,
-so the power row stays open. The noise figures are estimates from .noise at fixed operating points, because
+The noise figures are estimates from .noise at fixed operating points, because
 ngspice has no periodic noise analysis; the transient benches carry no noise. The full-scale count sits 7.25
 counts inside its window at slow and 6.75 at fast, so with the other pins nominal the window allows an iref about
 3% low or 3.5% high (counts scaled as 1/iref, an estimate, not a run). The preamp's offset (7.7 mV sigma in a
@@ -98,6 +112,64 @@ discarded, so they carry no label, and the first result after power-up is discar
 The conv run at typical simulates 10.40 us, a 400 ns power-up and sixteen conversions. In the conv run named above,
 with seven other conv runs beside it on this machine, ngspice took 503 s (its own "Total elapsed time"), about 31 s
 a conversion against the plan's budget of 40 s of one core.
+
+## Model and controller
+
+The real-number model (model/coda_ramp_model.sv) is the controller's own RTL with the analog blocks written as
+their equations. The ramp source is a current source with an output resistance charging the ramp capacitance,
+so the ramp follows v(t) = I0 R + 0.25 V - (I0 R + 0.25 V - v0) exp(-t / RC) from its level v0 at cycle 0. The
+sample-and-hold adds its pedestal and its drift before the crossing to the selected pin, both interpolated over
+the held level. On every rising clock edge the latch decides whether the ramp, one comparator delay earlier, stood
+above the held level plus the latch offset, and the delay is interpolated over the common mode (the held level).
+The decision reaches the controller's synchroniser one latch delay after the edge. The parameters come in as
+plusargs, and their defaults are the typical ones.
+
+The model bench (`model`, a command bench of coda_ramp/model.py) runs at every corner. It simulates the ramp,
+comparator and sample_hold decks and a whole-circuit deck (benches/model_codes.sp) that converts only 0.15, 0.25
+and 0.35 V, all through the sign-off's header and netlist of that corner, so the ramp core is the extracted one.
+It takes the model's parameters from the three block benches' own figures, runs the model on the same inputs,
+and prints the largest difference of the raw codes as agreement_lsb. It then sweeps the input from 0.09 to 0.41 V
+in steps of 1/128 of an LSB at each of 16 added comparator delays from 0 to 1.875 ns, and prints the worst
+end-point INL and DNL of the resulting code histograms (in corrected counts of 1.478 mV) and the worst corrected
+code error of the three inputs against the test counts taken as in the test mode. No result passes between
+benches, and nothing is cached.
+
+The controller has three benches in Icarus, run together by `make logic` (the logic bench of the sign-off):
+
+- benches/controller_tb.sv, the directed bench with a comparator stand-in: stop and restart with en, reset with
+  en low, test changes at cycles 100, 249 and 260, and a missing crossing (row controller_directed);
+- benches/logic_tb.sv, the self-checking bench around the model: directed sequences (reset with en low, vin
+  stepped at cycles 10, 257, 258, 280, 299 and 300, test changes at cycles 100, 249 and 260, inputs above and
+  below the range, stop and restart, reset with en high and with en low), then 600 frames of random changes of
+  vin, test, en, rst_n and the test pins from a fixed seed. Every result is checked against the code that the
+  model expects for the sample it reports, every result after the first two following a change of test against
+  the new selection, the frame period while en stays high, and the quiet state while en is low (row logic_bench,
+  logic.failures);
+- benches/reset_tb.sv, the reset test: every output is sampled every 100 ps from the first picosecond, through
+  40 resets of random length and timing, with en, test and cmp moving, and any unknown bit counts (row
+  logic_reset, logic.unknown_outputs).
+
+The controller keeps six flip-flops on the free-running clock (the low three count bits, the two comparator
+synchroniser flops and the overhead flag). The upper six count bits sit behind a clock gate that opens once in
+eight cycles, the capture register behind one that opens on the capture, and every register that changes only
+in the frame's overhead (reset synchroniser, event flags, test and en synchronisers, switch controls and result)
+behind one that opens in six cycles of the frame. The gates are the kit's sg13g2_lgcp_1, with a behavioural copy
+in rtl/sg13g2_lgcp_1.sv for Icarus. The frame events are decoded a cycle early into registers, so every path is a
+flop, a gate or two and a flop.
+
+`make flow` runs the kit's stock OpenROAD flow on the controller (coda_ramp/flow.py with flow/config.mk and the
+constraints in flow/coda_ramp_ctrl.sdc) into build/flow, about a minute on two cores: 500 MHz, the slow and fast
+Liberty corners, a 5% derate, cmp arriving 0.15 to 1.0 ns after the rising clock, and the outputs loaded like
+the switch drivers' inputs. The flow bench runs the same flow again in its own run folder and prints the worst
+setup and hold slack over the two corners and the routing and antenna violations of the final database. The
+slack is read on the flow's own extraction, and the router's check skips the kit's LEF58 enclosure rules; the
+kit's KLayout DRC is not run on the routed controller.
+
+The power bench prints the analog macro's supply power over two frames in ngspice (analog_mw, from the macro's
+own supply, so the switch drivers of the bench are not in it), and report_power of the routed controller from
+build/flow at the typical Liberty with the activity of a gate-level simulation of the routed netlist
+(benches/controller_power_tb.sv, ten frames converting mid-scale, with SDF delays), which counts the controller's
+output drivers and their loads (logic_mw). total_mw is their sum.
 
 ## Drawn core
 
@@ -139,26 +211,34 @@ Each has its own verdict line, and the macro is signed off only when both read S
 ## Set-up and use
 
 The project needs `signoff`, ngspice 45 with its d_cosim code model and the Icarus Verilog bridge, Icarus Verilog
-13, the IHP SG13G2 kit under PDK_ROOT, KLayout's Python module in PYTHON_EXE (/opt/eda/bin/python3 by default), GNU
-make and Python 3.11. The Python packages (numpy, pytest, matplotlib and gdstk, pinned in requirements.txt) are
+13, the IHP SG13G2 kit under PDK_ROOT, KLayout's Python module in PYTHON_EXE (/opt/eda/bin/python3 by default),
+OpenROAD with its sta, Yosys with read_slang built in, OpenROAD-flow-scripts under FLOW_HOME (/opt/orfs/flow by
+default), GNU make and Python 3.11. The Python packages (numpy, pytest, matplotlib and gdstk, pinned in requirements.txt) are
 installed by the Makefile. Two commands do all of the set-up on a fresh machine:
 
 | Command | What it does | Time on this machine |
 |---|---|---|
 | `make conv` | builds the controller for d_cosim and runs the whole circuit at typical without mismatch: sixteen conversions at transistor level, printing the test counts, the three codes and the corrected code error | 8 min 33 s at e953bdd, alone on the machine |
-| `make test` | draws the core, runs the tests (pytest), then `signoff run signoff/ramp_core.toml` (DRC, LVS, extraction, the ramp bench on the extracted core, the layout rule checks and the layout fault) and `signoff run signoff/coda_ramp.toml`, which runs every bench that a row uses at every corner, conv's five mismatch samples at tt and the two planted circuit faults, and uses every core the machine gives it; the noise bench has no row, so it runs only with `signoff sim` | 12 min 23 s for the whole of `.ci/run` on a clean clone on 8 cores with an empty HOME, at e953bdd: about 50 s for signoff/ramp_core.toml, then 10 min 47 s in the bench runs of signoff/coda_ramp.toml and 42 s in its faults |
+| `make test` | draws the core, routes the controller, runs the tests (pytest), then `signoff run signoff/ramp_core.toml` (DRC, LVS, extraction, the ramp bench on the extracted core, the layout rule checks and the layout fault) and `signoff run signoff/coda_ramp.toml`, which runs every bench that a row uses at every corner (the model bench among them), conv's five mismatch samples at tt, the controller's benches and flow once, and the two planted circuit faults and the logic fault, and uses every core the machine gives it; the noise bench has no row, so it runs only with `signoff sim` | 12 min 23 s for the whole of `.ci/run` on a clean clone on 8 cores with an empty HOME, at e953bdd: about 50 s for signoff/ramp_core.toml, then 10 min 47 s in the bench runs of signoff/coda_ramp.toml and 42 s in its faults |
 
 CI (`.ci/run`) installs what it uses, builds everything from source and runs `make test`.
 
-Other targets: `make logic` runs the directed controller bench in Icarus, `make gmid` writes the gm/ID tables of
+Other targets: `make logic` runs the three controller benches in Icarus, `make flow` routes the controller into
+build/flow (about a minute), `make model_plot` redraws doc/model_transfer.png and doc/model_inl_dnl.png with the
+parameters that the last model bench run printed at tt, `make delay_tables` writes the comparator delay tables
+against common mode, ramp rate and overdrive into build/tables from ngspice sweeps at tt, slow and fast (about 28
+minutes, doc/delay_tables.rst), `make datasheet_plots` redraws doc/comparator_delay.png from them and
+doc/ramp_current.png from the last ramp run, `make gmid` writes the gm/ID tables of
 sg13_lv devices into build/gmid from ngspice sweeps, `make conv CORNER=slow` runs the conversions at another
 corner, `make plot` redraws doc/conv_tt.png from the last conv run at typical, `make crossings` runs the ramp,
 sample_hold, comparator, stability and preamp benches at the nine crossings and rewrites the table in
 doc/crossings.rst (22 min 18 s on this machine, with other runs beside it), and `make op` prints the operating point of every device at the three
 corners and nine crossings. A single bench runs with `signoff sim signoff/coda_ramp.toml BENCH --corner tt`
-(BENCH one of conv, ramp, comparator, preamp, sample_hold, stability, noise, power, logic). The planted faults
-(tests/faults/) are patches that `signoff run` applies to a copy of the project, each against the row or check it
-must fail. The hold switch's gate fault patches the sample-and-hold's schematic. The ramp cascode's gate fault
+(BENCH one of conv, ramp, comparator, preamp, sample_hold, stability, noise, model, power, logic, flow). The
+planted faults (tests/faults/) are patches that `signoff run` applies to a copy of the project, each against the
+row or check it must fail. The hold switch's gate fault patches the sample-and-hold's schematic, and the logic
+fault makes the controller capture from the first synchroniser stage, which the bench around the model must
+catch. The ramp cascode's gate fault
 and the mirror unit's drain fault patch the layout script, because the ramp core is simulated as drawn, and the
 copy redraws the core before the runs. The core labels the inner nets that the ramp bench probes (vbc, vbp and
 the mirror's two drains), so the probes still reach them when a layout fault breaks the match with the schematic.
@@ -185,7 +265,7 @@ misses because its check is shielded. On the drawn core both counts are 0.
 | vin | analog | input, 0.1 to 0.4 V |
 | vzs, vfs | analog | zero-scale and full-scale pins, 0.100 V and 0.400 V nominal |
 | vstart | analog | 0.08 V ramp start level |
-| iref | analog | 10 uA reference current, sunk by the user; the full-scale window allows about 3% either way at slow and fast (an estimate from the conv counts) |
+| iref | analog | 10 uA reference current, sunk by the user; the full-scale window allows about 3% low or 3.5% high at slow and fast (an estimate from the conv counts) |
 | dout[7:0], valid, over | output | code, a one-cycle strobe at cycle 256, no crossing (dout is then 255) |
 
 ## Conversion frame
@@ -199,8 +279,9 @@ in reset, and it resumes within three cycles of en rising again.
 
 A code therefore reports the sample taken in the frame before it. The first valid result after any change of test
 still belongs to the old selection, and a change near cycle 250 can spoil one more, so **the first two valid results
-after any change of test must be discarded**. The bias settles within about 420 ns of rst_n rising with the supply,
-so **the first valid result after power-up must be discarded** too; a reset or a rising en with the supply up needs
+after any change of test must be discarded**. The bias settles within about 470 ns of rst_n rising with the supply
+(vbp at 437, 385 and 469 ns at tt, slow and fast in conv on the extracted core), so **the first valid result after
+power-up must be discarded** too; a reset or a rising en with the supply up needs
 no discard. A change of vin made before cycle 258 appears in the second result after it.
 
 ## Test-mode correction
@@ -219,11 +300,14 @@ count of 117 then has an error of +0.5 LSB.
 | Path | Contents |
 |---|---|
 | blocks/ | one hand-written SPICE subcircuit a block: bias_gen, ramp_source, ramp_core, test_mux, sample_hold, preamp, latch and the analog top coda_ramp |
-| rtl/ | the controller in SystemVerilog and its d_cosim wrapper |
-| benches/ | ngspice decks (conv, ramp, comparator, preamp, sample_hold, stability, noise, power, operating_point) and the directed controller bench |
+| rtl/ | the controller in SystemVerilog, its d_cosim wrapper and the Icarus model of the kit's clock gate |
+| model/ | the real-number model of the macro |
+| benches/ | ngspice decks (conv, ramp, comparator, preamp, sample_hold, stability, noise, power, operating_point, model_codes and the delay-table sweeps) and the Icarus benches (directed, around the model, reset, the model bench's and the routed controller's power simulation) |
+| flow/ | the OpenROAD flow's configuration, constraints and report scripts for the controller |
 | layout/ | the gdstk script that draws the ramp core, the PCell maker it calls in KLayout, and the layout picture's script |
-| coda_ramp/ | Python: waveform reading, the measurement of each bench, the crossings table, the operating-point table, the conv plot, the gm/ID tables and the layout rule checks |
-| tests/ | pytest tests of the measurements and the layout rules; tests/cases/ draws the small rule layouts, tests/faults/ holds the planted circuit and layout faults |
+| coda_ramp/ | Python: waveform reading, the measurement of each bench, the model bench, the flow script, the crossings table, the operating-point table, the plots, the gm/ID and delay tables and the layout rule checks |
+| tests/ | pytest tests of the measurements, the model bench, the flow script and the layout rules; tests/cases/ holds the inputs they write, tests/faults/ the planted circuit, layout and logic faults |
 | signoff/ | the sign-off configurations (the whole macro, and the drawn core alone), the copy of the locked limits, and the pending list |
 | crossings/ | the configuration of the nine crossings, run outside CI by make crossings |
-| doc/ | the design review, the crossings, stability, noise and operating-point record, a note for each design failure met, and the plots |
+| tables/ | the configuration of the delay-table sweeps, run outside CI by make delay_tables |
+| doc/ | the datasheet, the design review, the crossings, stability, noise and operating-point record, the delay tables, a note for each design failure met, and the plots |
