@@ -17,41 +17,41 @@ xmrst2 mid2 clkb vss vss sg13_lv_nmos w=0.5u l=0.13u
 * regenerative stage
 * The output of the faster-rising mid node loses its pull-up first and falls, so out2 falls
 * when inp is above inn. The cross-coupled pair works from the full supply, not under the input stack.
-* The pull-ups are stronger than the NMOS pair, so the outputs stay high until the mid nodes near
-* vdd - VT. A weaker pull-up let the pair regenerate on a small mid difference, and its own
+* The pull-ups are sized so that the outputs stay high until the mid nodes near vdd - VT.
+* A weaker pull-up let the pair regenerate on a small mid difference, and its own
 * mismatch then reached the input almost six times over.
 xmpre1 out1 mid1 vdd vdd sg13_lv_pmos w=3u l=0.13u      $ NMOS pair share of the offset a quarter of that at 1 um
 xmpre2 out2 mid2 vdd vdd sg13_lv_pmos w=3u l=0.13u
-xmlp1 out1 out2 vdd vdd sg13_lv_pmos w=2u l=0.13u       $ equal in width to the NMOS pair
+xmlp1 out1 out2 vdd vdd sg13_lv_pmos w=2u l=0.13u       $ holds the high output; kept at 2 um when the NMOS pair grew to 2.4 um
 xmlp2 out2 out1 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmln1 out1 out2 tail2 vss sg13_lv_nmos w=2u l=0.5u     $ 1 um2 and little short-channel roll-off, a lower VT at slow
-xmln2 out2 out1 tail2 vss sg13_lv_nmos w=2u l=0.5u
+xmln1 out1 out2 tail2 vss sg13_lv_nmos w=2.4u l=0.42u   $ 1 um2 as at 2 x 0.5 um, 1.4 times the W/L for a faster regeneration at slow; 0.80 mV sigma at the preamp input over five samples at tt, 0.67 at 2 x 0.5 um
+xmln2 out2 out1 tail2 vss sg13_lv_nmos w=2.4u l=0.42u
 xmtail2 tail2 clkd vss vss sg13_lv_nmos w=4u l=0.13u    $ wide against the pair, little drop at slow
 
 * output inverters
 * They keep the state held in the set-reset stage from loading out1 and out2 unequally,
 * which showed as 12 mV of hysteresis at fast.
-xmop1 set out2 vdd vdd sg13_lv_pmos w=1u l=0.13u        $ small, a light and equal load on out1 and out2
+xmop1 set out2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u      $ skewed up, so set rises before out2 is halfway down
 xmon1 set out2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xmop2 reset out1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmop2 reset out1 vdd vdd sg13_lv_pmos w=1.5u l=0.13u
 xmon2 reset out1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * set-reset output, both inputs rest low
-xmsp1 nor1 reset vdd vdd sg13_lv_pmos w=2u l=0.13u      $ two in series pull cmp up against the flop and wire
-xmsp2 cmp cmpb nor1 vdd sg13_lv_pmos w=2u l=0.13u
-xmsn1 cmp reset vss vss sg13_lv_nmos w=1u l=0.13u       $ the falling side sets the rising delay of the other output
-xmsn2 cmp cmpb vss vss sg13_lv_nmos w=1u l=0.13u
-xmsp3 nor2 set vdd vdd sg13_lv_pmos w=2u l=0.13u
-xmsp4 cmpb cmp nor2 vdd sg13_lv_pmos w=2u l=0.13u
-xmsn3 cmpb set vss vss sg13_lv_nmos w=1u l=0.13u
-xmsn4 cmpb cmp vss vss sg13_lv_nmos w=1u l=0.13u
+xmsp1 nor1 reset vdd vdd sg13_lv_pmos w=1u l=0.13u      $ only holds cmp high, xmfp1 drives it up
+xmsp2 cmp cmpb nor1 vdd sg13_lv_pmos w=1u l=0.13u
+xmsn1 cmp reset vss vss sg13_lv_nmos w=2u l=0.13u       $ drives cmp down
+xmsn2 cmp cmpb vss vss sg13_lv_nmos w=0.3u l=0.5u       $ weak keeper, so xmfp1 need not wait for cmpb to fall
+xmsp3 nor2 set vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmsp4 cmpb cmp nor2 vdd sg13_lv_pmos w=1u l=0.13u
+xmsn3 cmpb set vss vss sg13_lv_nmos w=2u l=0.13u
+xmsn4 cmpb cmp vss vss sg13_lv_nmos w=0.3u l=0.5u
 
 * rising-edge assist
 * A rising output of the set-reset stage would otherwise wait for the other side to fall first.
 * Each device pulls its output up as soon as the regenerating node falls, and is off again
 * once out1 and out2 are precharged. The pair is symmetric, so out1 and out2 see equal loads.
-xmfp1 cmp out2 vdd vdd sg13_lv_pmos w=1u l=0.13u         $ cmp 0.86 ns after the clock at slow in the comparator bench; without it the latch read 0.92 ns with an earlier preamp
-xmfp2 cmpb out1 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xmfp1 cmp out2 vdd vdd sg13_lv_pmos w=2u l=0.13u        $ drives cmp up from out2 against the weak keeper; cmp 0.67 ns after the clock at slow in the comparator bench (schematic)
+xmfp2 cmpb out1 vdd vdd sg13_lv_pmos w=2u l=0.13u
 
 * route to the controller
 cw_cmp cmp vss 10f $ wire estimate

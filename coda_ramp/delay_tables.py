@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from coda_ramp import comparator, waves
+from coda_ramp.gmid import write_staged
 
 CONFIG_NAME = "coda_ramp_tables"
 CORNERS = ("tt", "slow", "fast")
@@ -299,18 +300,13 @@ def summary_text(results):
 
 def write_tables(results, outdir):
     """Write every table and the summary, and only once all of them are ready."""
-    outdir = Path(outdir)
     texts = {}
     for corner, found in results.items():
         texts[f"comparator_delay_{corner}.csv"] = csv_text(found["comparator"], COMPARATOR_COLUMNS,
                                                            "comparator_sweep", corner)
         texts[f"latch_delay_{corner}.csv"] = csv_text(found["latch"], LATCH_COLUMNS, "latch_sweep", corner)
     texts["summary.md"] = summary_text(results)
-    outdir.mkdir(parents=True, exist_ok=True)
-    for name, text in texts.items():
-        staged = outdir / f".{name}.part"
-        staged.write_text(text)
-        staged.replace(outdir / name)
+    write_staged(texts, outdir)
 
 
 def main(argv=None):

@@ -209,16 +209,21 @@ def sweep_all():
     return results
 
 
-def write_all(results, outdir):
-    """Write every table and the summary, and only once all of them are ready."""
+def write_staged(texts, outdir):
+    """Write each named text into outdir, each through a hidden part file, so a file is whole or absent."""
     outdir = Path(outdir)
-    texts = {table_name(*key): table_text(rows, *key) for key, rows in results.items()}
-    texts["summary.md"] = summary_text(results)
     outdir.mkdir(parents=True, exist_ok=True)
     for name, text in texts.items():
         staged = outdir / f".{name}.part"
         staged.write_text(text)
         staged.replace(outdir / name)
+
+
+def write_all(results, outdir):
+    """Write every table and the summary, and only once all of them are ready."""
+    texts = {table_name(*key): table_text(rows, *key) for key, rows in results.items()}
+    texts["summary.md"] = summary_text(results)
+    write_staged(texts, outdir)
 
 
 def main(argv=None):

@@ -714,10 +714,11 @@ The macro is not signed off. These items are open, each with its reason.
   2.5 to 16.5 ns against 1.2 ns without mismatch (schematic), as if the crossing moved by 0.9 to 11.2 mV. The
   correction removes an offset from the codes, but it moves both test counts, and three sigma is worth more than the
   7.25 and 6.75 counts of full-scale window left at slow and fast. A die with a large offset can therefore miss the
-  count windows at the corners.
-- The latch reads a clock-to-output delay of 0.86 ns at slow for a small input (0.45 ns at tt, 0.40 ns at fast,
-  comparator bench, schematic, CI run) against the architecture's 0.8 ns. Its output still reaches the synchroniser
-  within the 1.0 ns budget.
+  count windows at the corners. Three wider input pairs lowered the offset but missed the 1 ns time constant, so
+  the budget stands as missed after three attempts (failure note "Preamp offset of the follower design", section Attempts).
 - The ramp source's output resistance is 0.36, 0.26 and 0.09 GOhm at tt, slow and fast (ramp bench, extracted core,
   CI run) against the architecture's 1 GOhm. The current change that it causes is met, at most 0.146% against 0.3%.
+  Three attempts on schematic copies of the ramp source and bias generator reached 0.63, 0.74 and 0.097 GOhm with
+  every other ramp row met, and 0.62 GOhm at fast only with two rows missed, so the row stands as missed after three
+  attempts (failure note "Ramp output resistance under 1 GOhm at slow and fast", section Attempts).
 - The 10-bit coarse-fine version of the ramp is not built.
