@@ -190,7 +190,7 @@ Pins
    * - vdd
      - supply
      - 1.08 to 1.32 V
-     - Analog blocks 0.245 mW and routed controller 0.486 mW at tt, 0.731 mW in all (power run).
+     - Analog blocks 0.248 mW and routed controller 0.486 mW at tt, 0.734 mW in all (CI run).
      - Run at 1.08, 1.2 and 1.32 V from an ideal source that feeds only the analog blocks, rising from 0 in 400 ns
        in conv. Ripple, a rail shared with the controller and other rise times were not simulated.
    * - vss
@@ -282,11 +282,10 @@ Icarus, and "model" the real-number model. The sign-off's own values table marks
 of its bench is a schematic, and it therefore marks the extracted-core rows schematic too. The corners are tt
 (1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives) and fast (ff, 1.32 V, 85 C, bcs passives). The runs are:
 
-- CI run: ``signoff run signoff/coda_ramp.toml``, which runs every bench with a row at the three corners, conv's
-  five fixed-seed mismatch samples at tt, and the controller benches and flow once.
-- model run: ``signoff sim signoff/coda_ramp.toml model --corner tt,slow,fast --samples 0``.
-- power, logic and flow runs: ``signoff sim signoff/coda_ramp.toml BENCH --corner tt`` with BENCH power, logic or
-  flow. The flow times its own slow and fast Liberty corners in one run.
+- CI run: ``.ci/run`` on a clean clone of c5601e5 with an empty HOME, whose ``signoff run signoff/coda_ramp.toml``
+  runs every bench with a row at the three corners (the model bench among them), conv's five fixed-seed mismatch
+  samples at tt, and the power bench, the controller benches and the flow once. The flow times its own slow and
+  fast Liberty corners in one run.
 - noise run: ``signoff sim signoff/coda_ramp.toml noise --corner tt,slow,fast --samples 0``, since the noise bench
   has no row.
 - crossings: ``make crossings``, the short benches at nine crossings of process, supply, temperature and passives
@@ -308,14 +307,14 @@ of its bench is a schematic, and it therefore marks the extracted-core rows sche
    * - Code error at 0.15, 0.25 and 0.35 V, corrected (LSB)
      - 1 at tt, 2 at every corner
      - 0.37
-     - 0.44
-     - 0.45
+     - 0.48
+     - 0.63
      - not run
      - extracted core
      - CI run
    * - Code error over five mismatch samples, worst (LSB)
      - 2
-     - 0.49
+     - 0.53
      - not run
      - not run
      - not run
@@ -332,7 +331,7 @@ of its bench is a schematic, and it therefore marks the extracted-core rows sche
    * - Full-scale count, mean of four
      - 190 to 250
      - 219.75
-     - 242.75
+     - 242.5
      - 196.75
      - not run
      - extracted core
@@ -341,7 +340,7 @@ of its bench is a schematic, and it therefore marks the extracted-core rows sche
      -
      - 46, 116, 185
      - 52, 128, 204
-     - 41, 103, 166
+     - 41, 103, 165
      - not run
      - extracted core
      - CI run
@@ -363,7 +362,7 @@ of its bench is a schematic, and it therefore marks the extracted-core rows sche
      - CI run
    * - Analog power (mW)
      -
-     - 0.245
+     - 0.248
      -
      -
      -
@@ -376,31 +375,31 @@ of its bench is a schematic, and it therefore marks the extracted-core rows sche
      -
      -
      - routed controller
-     - power run
+     - CI run
    * - Total power (mW)
      - 1.0 at tt
-     - 0.731
+     - 0.734
      -
      -
      -
      - extracted core and routed controller
-     - power run
+     - CI run
    * - Model against transistors, three test codes (LSB)
      - 1
      - 0
      - 1
-     - 1
+     - 0
      -
      - model and extracted core
-     - model run
+     - CI run
    * - Model INL, full-code histogram (LSB)
      - 0.5 (stretch)
      - 0.019
      - 0.013
-     - 0.049
+     - 0.050
      -
      - model
-     - model run
+     - CI run
    * - Model DNL, full-code histogram (LSB)
      - 0.3 (stretch)
      - 0.007
@@ -408,7 +407,7 @@ of its bench is a schematic, and it therefore marks the extracted-core rows sche
      - 0.008
      -
      - model
-     - model run
+     - CI run
    * - Controller self-checking bench around the model, failed checks
      - 0
      - 0
@@ -416,7 +415,7 @@ of its bench is a schematic, and it therefore marks the extracted-core rows sche
      -
      -
      - RTL and model
-     - logic run
+     - CI run
    * - Controller reset test, unknown outputs
      - 0
      - 0
@@ -424,7 +423,7 @@ of its bench is a schematic, and it therefore marks the extracted-core rows sche
      -
      -
      - RTL
-     - logic run
+     - CI run
    * - Directed controller bench, failed checks and unknown outputs after reset
      - 0
      - 0 and 0
@@ -432,7 +431,7 @@ of its bench is a schematic, and it therefore marks the extracted-core rows sche
      -
      -
      - RTL
-     - logic run
+     - CI run
    * - Setup slack of the routed controller, 5% derate (ns)
      - at least 0
      -
@@ -440,7 +439,7 @@ of its bench is a schematic, and it therefore marks the extracted-core rows sche
      - 0.764
      -
      - routed controller
-     - flow run
+     - CI run
    * - Hold slack of the routed controller, 5% derate (ns)
      - at least 0
      -
@@ -448,7 +447,7 @@ of its bench is a schematic, and it therefore marks the extracted-core rows sche
      - 0.106
      -
      - routed controller
-     - flow run
+     - CI run
    * - Routing and antenna violations of the controller
      - 0
      - 0
@@ -456,11 +455,11 @@ of its bench is a schematic, and it therefore marks the extracted-core rows sche
      -
      -
      - routed controller
-     - flow run
+     - CI run
    * - First count step against the mean step
      - 0.98 to 1.02
-     - 0.9998
-     - 1.0004
+     - 0.9999
+     - 1.0003
      - 1.0008
      - not run
      - extracted core
@@ -601,6 +600,14 @@ of its bench is a schematic, and it therefore marks the extracted-core rows sche
      - 0.93 (ss, 1.08 V, 85 C)
      - schematic
      - CI run
+   * - Latch, clock to cmp at the first decision past its trip, input under 1.8 mV beyond it (ns)
+     - 0.8 (plan)
+     - 0.61
+     - 0.67
+     - 0.39
+     - 0.67 (ss, 1.08 V, -40 C, bcs)
+     - schematic
+     - CI run
    * - Noise at the comparator input, estimate (LSB rms)
      -
      - 0.37
@@ -615,8 +622,8 @@ comparator delay, total power, the model, the controller's self-checking bench a
 specification's (the specification of Coda-Ramp, binding and stretch rows). The codes, the analog and controller
 power and the ramp slope in conv are printed figures. The other rows are the project's own, from the block targets
 of the Coda-Ramp architecture (section Blocks). The ramp current change is judged at slow only, and its tt and fast
-figures are printed by the same runs. Over the five mismatch samples the code error lies between 0.16 and 0.49 LSB,
-the zero-scale count between 10.25 and 20 and the full-scale count between 218.25 and 228.75. The transient benches
+figures are printed by the same runs. Over the five mismatch samples the code error lies between 0.16 and 0.53 LSB,
+the zero-scale count between 10.25 and 20 and the full-scale count between 218 and 229. The transient benches
 carry no noise.
 
 .. figure:: ramp_current.png
@@ -632,13 +639,14 @@ carry no noise.
 .. figure:: model_transfer.png
    :width: 80%
 
-   Transfer curve of the real-number model with the parameters of the model run at tt (extracted core).
+   Transfer curve of the real-number model with the parameters of the model bench at tt in the CI run (extracted
+   core).
 
 .. figure:: model_inl_dnl.png
    :width: 80%
 
    INL and DNL of the real-number model from full-code histograms at two added delays, parameters of the model
-   run at tt (extracted core). The sawtooth is the sweep's step of 1/128 LSB.
+   bench at tt in the CI run (extracted core). The sawtooth is the sweep's step of 1/128 LSB.
 
 Noise
 ~~~~~
@@ -656,13 +664,13 @@ Power
 ~~~~~
 
 The power bench runs two whole frames of the analog macro at tt on the extracted core, converting 0.25 V, and reads
-0.245 mW from its supply (power run). This includes the 10 uA that leaves through iref. The comparator bench puts
-0.116 mW in the preamp and 0.090 mW in the latch with its clock buffer (schematic, CI run). The routed controller
+0.248 mW from its supply (CI run). This includes the 10 uA that leaves through iref. The comparator bench puts
+0.116 mW in the preamp and 0.095 mW in the latch with its clock buffer (schematic, CI run). The routed controller
 takes 0.486 mW at tt in report_power at the kit's typical Liberty, with the parasitics of its own extraction and the
 switching activity of a gate-level simulation of the routed netlist over ten frames converting mid-scale. This
 includes its clock tree, its three clock gates and its output drivers with their 13 fF loads, so the switch drivers
-are counted once, on the controller's side. The total is 0.731 mW against the 1.0 mW of the specification's power
-row (power run). The supply current with en low was not simulated.
+are counted once, on the controller's side. The total is 0.734 mW against the 1.0 mW of the specification's power
+row (CI run). The supply current with en low was not simulated.
 
 Model and controller
 ~~~~~~~~~~~~~~~~~~~~
@@ -672,19 +680,18 @@ resistance charging the ramp capacitance, the pedestal and drift of the hold, an
 rising edge whether the ramp one comparator delay earlier stood above the held level plus the latch offset, with the
 delay taken against the common mode. The model bench takes these parameters from the ramp, comparator and
 sample_hold benches at each corner, with the extracted ramp core, and compares the model with a whole-circuit
-conversion of 0.15, 0.25 and 0.35 V at the same corner. The raw codes agree exactly at tt and within one count at
-slow and fast, where the model's crossing of 0.35 V lies within a tenth of a cycle of a clock edge (about 0.01 and 0.08
-cycle by the model's equations with those parameters). Over
-16 comparator delays added in steps of 1/8 ns, a full-code histogram of the model reads an INL of at most 0.049 LSB
+conversion of 0.15, 0.25 and 0.35 V at the same corner. The raw codes agree exactly at tt and fast and within one count at
+slow, where the model reads 205 for 0.35 V against 204 on transistors (CI run). Over
+16 comparator delays added in steps of 1/8 ns, a full-code histogram of the model reads an INL of at most 0.050 LSB
 and a DNL of at most 0.008 LSB, and the corrected code error of the three inputs against the model's own test counts
-reaches 0.63 LSB, all at fast (model run). The model's linearity is that of its equations, so it shows the bow of
+reaches 0.63 LSB, all at fast (CI run). The model's linearity is that of its equations, so it shows the bow of
 the ramp current and of the delay against common mode but no effect that the block benches leave out.
 
 The controller's self-checking bench around the model checks 376 results of directed and random sequences of rst_n,
 en, test and vin against the code that the model expects for each sample, and the reset test samples every output
-every 100 ps through 40 random resets; both read no failure (logic run). The routed controller meets 500 MHz at the
+every 100 ps through 40 random resets; both read no failure (CI run). The routed controller meets 500 MHz at the
 slow and fast Liberty with a 5% derate (setup slack 0.266 ns at slow, hold slack 0.106 ns at fast, on the flow's own
-extraction) with no routing or antenna violation (flow run). Its timing was not checked at sign-off's RC corners,
+extraction) with no routing or antenna violation (CI run). Its timing was not checked at sign-off's RC corners,
 and the kit's KLayout DRC was not run on it.
 
 Layout and area
@@ -706,14 +713,17 @@ is no LEF or Liberty view of it yet.
 Not yet met
 -----------
 
-The macro is not signed off. These items are open, each with its reason.
+In the CI run both sign-off configurations, the whole macro and the drawn ramp core, read SIGNOFF PASS: every
+locked row of the 8-bit specification and every row of our own is met. The pending list (signoff/pending), which CI prints,
+keeps these items open, each with its reason. None of them is a row of the sign-off, so they do not change its
+verdict, but a chip team should know them.
 
 - The preamp's offset is larger than the 6 mV budget for all offsets (Coda-Ramp architecture, section Budgets). A
   trial deck on an earlier, narrower tail read 7.7 mV sigma over 20 fixed-seed samples at tt (schematic). On the
   present preamp, ``signoff sim signoff/coda_ramp.toml comparator --corner tt --samples 5`` reads delays at 0.1 V of
   2.5 to 16.5 ns against 1.2 ns without mismatch (schematic), as if the crossing moved by 0.9 to 11.2 mV. The
   correction removes an offset from the codes, but it moves both test counts, and three sigma is worth more than the
-  7.25 and 6.75 counts of full-scale window left at slow and fast. A die with a large offset can therefore miss the
+  7.5 and 6.75 counts of full-scale window left at slow and fast. A die with a large offset can therefore miss the
   count windows at the corners. Three wider input pairs lowered the offset but missed the 1 ns time constant, so
   the budget stands as missed after three attempts (failure note "Preamp offset of the follower design", section Attempts).
 - The ramp source's output resistance is 0.36, 0.26 and 0.09 GOhm at tt, slow and fast (ramp bench, extracted core,

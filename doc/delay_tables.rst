@@ -47,8 +47,9 @@ build/tables``. The third runs the comparator bench under the same configuration
     signoff sim tables/coda_ramp_tables.toml latch_sweep --corner tt,slow,fast --samples 0 -j 2
     signoff sim tables/coda_ramp_tables.toml comparator --corner tt,slow,fast --samples 0 -j 2
 
-On this machine, with other runs beside it, the target took 27 min 52 s: 23 min 29 s for comparator_sweep,
-40 s for latch_sweep and 3 min 34 s for the comparator bench. Each bench also prints its table as figures.
+On this machine at c5601e5, with the crossings and the noise bench beside it, the target took about 28 minutes,
+read from the times of its run folders: about 23 minutes for comparator_sweep, 42 s for latch_sweep and 3 min 50 s
+for the comparator bench. Each bench also prints its table as figures.
 The writer reads every run first and writes nothing if one record is missing or can't be read.
 
 .. list-table::
@@ -83,44 +84,46 @@ greatest in brackets (ns, schematic):
      - slow
      - fast
    * - 0.10
-     - 1.176 (1.061 to 1.325)
-     - 1.083 (1.011 to 1.204)
-     - 1.227 (1.083 to 1.399)
+     - 1.173 (1.060 to 1.325)
+     - 1.079 (0.991 to 1.205)
+     - 1.226 (1.083 to 1.399)
    * - 0.15
-     - 1.142 (1.023 to 1.300)
-     - 1.049 (0.980 to 1.145)
-     - 1.206 (1.045 to 1.379)
+     - 1.140 (1.022 to 1.300)
+     - 1.043 (0.964 to 1.146)
+     - 1.205 (1.044 to 1.378)
    * - 0.20
-     - 1.124 (0.993 to 1.277)
-     - 1.017 (0.963 to 1.091)
-     - 1.179 (1.017 to 1.330)
+     - 1.123 (0.991 to 1.276)
+     - 1.009 (0.948 to 1.091)
+     - 1.178 (1.016 to 1.330)
    * - 0.25
-     - 1.100 (0.968 to 1.227)
-     - 0.986 (0.959 to 1.042)
-     - 1.151 (0.998 to 1.270)
+     - 1.099 (0.967 to 1.227)
+     - 0.977 (0.949 to 1.042)
+     - 1.150 (0.997 to 1.269)
    * - 0.30
-     - 1.080 (0.968 to 1.178)
-     - 0.960 (0.933 to 0.997)
-     - 1.141 (1.027 to 1.279)
+     - 1.079 (0.965 to 1.177)
+     - 0.952 (0.909 to 0.997)
+     - 1.140 (1.027 to 1.279)
    * - 0.35
-     - 1.069 (0.965 to 1.190)
-     - 0.964 (0.885 to 1.092)
-     - 1.121 (0.990 to 1.290)
+     - 1.067 (0.964 to 1.190)
+     - 0.958 (0.859 to 1.094)
+     - 1.120 (0.989 to 1.290)
    * - 0.40
-     - 1.045 (0.934 to 1.197)
-     - 0.909 (0.813 to 1.021)
-     - 1.109 (0.961 to 1.280)
+     - 1.042 (0.933 to 1.198)
+     - 0.902 (0.786 to 1.022)
+     - 1.108 (0.960 to 1.277)
 
-The mean falls by 0.13 ns from 0.10 to 0.40 V at tt, 0.17 ns at slow and 0.12 ns at fast. At half and twice
-the nominal rate it falls by 0.11 to 0.21 ns.
+The mean falls by 0.13 ns from 0.10 to 0.40 V at tt, 0.18 ns at slow and 0.12 ns at fast. At half and twice
+the nominal rate it falls by 0.12 to 0.21 ns.
 
 .. image:: comparator_delay.png
    :alt: Comparator delay against the held level at the nominal rate, tt, slow and fast
 
 The slowest clock-to-cmp delay from latch_sweep, over both signs and the three common modes, is given below (ns,
-schematic). At every corner and overdrive it is the rising cmp at 0.40 V. The latch sees the overdrive times
-the preamp's gain, which is 9.5 to 12.6 at 1 mV in this sweep, so 1 mV at the preamp input is 10 to 12 mV at the
-latch and 0.1 mV is about 1 mV.
+schematic). At every corner and overdrive it is at 0.40 V, and with the rising cmp in all but three of the fifteen
+cases. The latch sees the overdrive times the preamp's gain, which is 9.5 to 12.6 at 1 mV in this sweep, so 1 mV at
+the preamp input is 10 to 12 mV at the latch and 0.1 mV is about 1 mV. The latch's set-reset stage and
+regenerative pair were changed for speed (the note "Latch output slowed by the set-reset stage"), and these are
+the figures of the present latch.
 
 .. list-table::
    :header-rows: 1
@@ -130,25 +133,25 @@ latch and 0.1 mV is about 1 mV.
      - slow
      - fast
    * - 0.1
-     - 0.472
-     - 0.839
-     - 0.351
+     - 0.382
+     - 0.675
+     - 0.295
    * - 1
-     - 0.394
-     - 0.708
-     - 0.302
+     - 0.316
+     - 0.569
+     - 0.237
    * - 10
-     - 0.308
-     - 0.506
      - 0.241
+     - 0.394
+     - 0.187
 
 Against the comparator bench
 ----------------------------
 
 With the clock unshifted, comparator_sweep reproduces the comparator bench's delays at 0.1, 0.2, 0.3 and 0.4 V
 within 1 ps at every corner, because the circuit and the crossing phases are the same. The bench's spread (0.280,
-0.305 and 0.288 ns at tt, slow and fast) is larger than the spread of the phase mean at the nominal rate (0.131,
-0.174 and 0.118 ns). In the bench the crossing moves from 0.61 to 0.94 of a period after an edge as the held
+0.306 and 0.288 ns at tt, slow and fast) is larger than the spread of the phase mean at the nominal rate (0.131,
+0.177 and 0.118 ns). In the bench the crossing moves from 0.61 to 0.94 of a period after an edge as the held
 level rises from 0.1 to 0.4 V, and over that range the delay falls with the phase, so about half of the bench's
 spread comes from the phase and half from the common mode.
 
@@ -163,33 +166,35 @@ spread comes from the phase and half from the common mode.
      - fast bench
      - fast phase mean
    * - 0.10
-     - 1.214
-     - 1.176
-     - 1.204
-     - 1.083
+     - 1.213
+     - 1.173
+     - 1.205
+     - 1.079
      - 1.248
-     - 1.227
+     - 1.226
    * - 0.20
-     - 1.098
-     - 1.124
-     - 1.091
-     - 1.017
+     - 1.097
+     - 1.123
+     - 1.092
+     - 1.009
      - 1.125
-     - 1.179
+     - 1.178
    * - 0.30
-     - 1.003
-     - 1.080
+     - 1.002
+     - 1.079
      - 0.997
-     - 0.960
+     - 0.952
      - 1.027
-     - 1.141
+     - 1.140
    * - 0.40
-     - 0.935
-     - 1.045
+     - 0.933
+     - 1.042
      - 0.899
-     - 0.909
-     - 0.961
-     - 1.109
+     - 0.902
+     - 0.960
+     - 1.108
 
-The bench's own latch delay (the latch alone, on a slow differential ramp) is 0.455, 0.856 and 0.401 ns at tt,
-slow and fast, within 0.05 ns of the 0.1 mV row above, whose latch input is of the same size.
+The bench's own latch delay (the latch alone, on a slow differential ramp, less than 1.8 mV past its trip) is
+0.611, 0.672 and 0.387 ns at tt, slow and fast, against 0.382, 0.675 and 0.295 ns in the 0.1 mV row above, whose
+latch input is of the same size. At tt the bench's latch has -1.5 mV of hysteresis at its input, which takes up
+part of its small input (the note "Latch output slowed by the set-reset stage").

@@ -66,17 +66,17 @@ the item is on the pending list (signoff/pending) under that part.
      - The controller starts at cycle 256, and a whole-circuit conversion must simulate in at most 40 s of one core.
      - conv at typical prints its CPU time (rusage in the run log); the present circuit took 436 s for sixteen
        conversions, 27 s each, with two other conv runs beside it (README, Results). The model bench converts
-       only the three codes on transistors (benches/model_codes.sp, 147 s of ngspice at slow) and took 5 min 40 s
-       a corner with its block benches and the model, three corners side by side with a conv run
-       (``signoff sim signoff/coda_ramp.toml model --corner tt,slow,fast --samples 0 -j 3``). The faults aim at
-       the ramp, sample_hold and logic benches. The sign-off run records each bench's wall time in its report.
+       only the three codes on transistors (benches/model_codes.sp, 147 s of ngspice at slow). In the CI run at
+       c5601e5 (.ci/run on a clean clone, 8 cores) the eight conv runs took 525 to 555 s side by side and the
+       model bench 351 to 355 s a corner, wall time read from the files of each run folder; the whole of
+       .ci/run took 18 min 26 s. The faults aim at the ramp, sample_hold and logic benches.
    * - R8
      - Sixteen free-running flops plus clock gates, tree and wires bring the controller to about 0.5 mW.
      - margin only
      - The controller's share is 0.55 mW with its tree, the analog share 0.3 mW.
      - power bench (row power, total_mw): the analog macro's ngspice figure plus report_power of the routed
-       controller with the activity of a gate-level simulation of the routed netlist, 0.245 + 0.486 =
-       0.731 mW at tt (D9)
+       controller with the activity of a gate-level simulation of the routed netlist, 0.248 + 0.486 =
+       0.734 mW at tt, CI run at c5601e5 (D9)
    * - S1
      - Once en has stopped the controller, the first en synchroniser flop, clocked only at cycle 250, never sees en
        rise again, so the controller waits forever.
@@ -169,10 +169,10 @@ below is from the schematic with estimated wire loads. The conv figures are from
      - The ramp current is steered into a dump node during reset, and the ramp is discharged towards vss for
        15 ns before the vstart switch closes (doc/failures/vstart_reset_current.rst). The ramp capacitor is
        48 um a side, which centres the full-scale count between slow and fast.
-     - ramp bench row ramp_vstart_charge (-135, +57 and -183 fC a frame at tt, slow and fast); conv counts
-       (full scale 242.25 at slow and 196 at fast, 7.75 and 6 counts inside the window), from which the
-       window allows iref 3.1% low or 3.2% high at those corners, scaling the counts as 1/iref (an estimate,
-       not a run)
+     - ramp bench row ramp_vstart_charge (-163, -12 and -196 fC a frame at tt, slow and fast); conv counts
+       (full scale 242.5 at slow and 196.75 at fast, 7.5 and 6.75 counts inside the window), from which the
+       window allows iref about 3% low or 3.5% high at those corners, scaling the counts as 1/iref (an
+       estimate, not a run); both from the CI run at c5601e5
    * - D7
      - Three size comments of bias_gen did not hold at every corner.
      - Every comment of bias_gen, ramp_source and preamp was read against the operating point at the three
@@ -238,8 +238,9 @@ Controller and model
 
 The review of the first circuit also read the controller through synthesis (D9 and D10 of the Design review of
 the Coda-Ramp plan, section "Review of the first circuit"). Both were repaired in the RTL before the flow was
-built. The figures are from ``signoff sim signoff/coda_ramp.toml power --corner tt`` and
-``signoff sim signoff/coda_ramp.toml flow --corner tt``.
+built. The figures are from the power and flow benches of the CI run at c5601e5 (``.ci/run`` on a clean clone);
+``signoff sim signoff/coda_ramp.toml power --corner tt`` and ``signoff sim signoff/coda_ramp.toml flow --corner tt``
+run them alone.
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +257,7 @@ built. The figures are from ``signoff sim signoff/coda_ramp.toml power --corner 
        the overhead flag); the upper count bits, the capture and every overhead register sit behind three of
        the kit's clock gates, and the clock tree is built of small buffers without latency balancing
        (doc/failures/controller_clock_power.rst).
-     - power bench, row power: logic_mw 0.486, total_mw 0.731 at tt
+     - power bench, row power: logic_mw 0.486, total_mw 0.734 at tt (CI run at c5601e5)
    * - D10
      - The decode of the 9-bit cycle count drove 28 loads through one nor3; the unplaced synthesis read
        -1.24 ns of setup slack at slow with a 5% derate.

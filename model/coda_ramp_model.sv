@@ -33,9 +33,9 @@ module coda_ramp_model (
     real ramp_start_mv = 87.17;              // level at cycle 0
 
     // comparator, delay at held levels of 0.1, 0.2, 0.3 and 0.4 V
-    real delay_ns [4] = '{1.2142, 1.0976, 1.0026, 0.9346};
-    real latch_offset_mv = 0.0;
-    real latch_delay_ns = 0.455;
+    real delay_ns [4] = '{1.2134, 1.0967, 1.0016, 0.9335};
+    real latch_offset_mv = -0.069;
+    real latch_delay_ns = 0.611;
 
     // sample-and-hold, hold step at opening and drift up to the crossing
     real pedestal_mv [LEVELS] = '{-0.665, -0.581, -0.500, -0.423, -0.349, -0.278, -0.211};

@@ -56,8 +56,10 @@ showed what the offset does to the test counts: over its five samples the zero-s
 to 17.75 and the full-scale count from 211.75 to 225 (11 and 219.25 without mismatch), while the corrected
 code error stayed at 0.37 to 0.61 LSB. One sample's zero-scale count lay under the 4 counts of
 zero_scale_count, a row that the specification judges without mismatch. With the extracted core the same
-run (and the CI run) reads a zero-scale count of 10.25 to 20, a full-scale count of 218.25 to 228.75 and a
-code error of 0.16 to 0.49 LSB; the extracted core has its own devices, so the seeds draw other values.
+run read a zero-scale count of 10.25 to 20, a full-scale count of 218.25 to 228.75 and a code error of 0.16
+to 0.49 LSB; the extracted core has its own devices, so the seeds draw other values. With the faster latch
+(note "Latch output slowed by the set-reset stage", section Attempts) the CI run at c5601e5 reads 10.25 to 20, 218 to 229
+and 0.16 to 0.53 LSB.
 
 Attempts
 --------

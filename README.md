@@ -42,7 +42,9 @@ capacitance and no wire estimates. The other blocks are simulated as schematics 
 column "Netlist" of the table says which. The sign-off's own values table (spec/values.csv) marks a row
 "schematic" whenever any block of its bench is a schematic, so it marks the conv rows so too; its notes list the
 blocks simulated from their SPICE netlists, and ramp_core is not among them. The corners are tt (1.2 V, 27 C), slow (ss, 1.08 V, -40 C) and fast (ff,
-1.32 V, 85 C). Each figure names the run that made it:
+1.32 V, 85 C). Every figure except noise and the crossings comes from the CI run at c5601e5 (`.ci/run` on a clean
+clone with an empty HOME), whose `signoff run signoff/coda_ramp.toml` makes the runs below in one; each command
+makes its run alone:
 
 - conv: `signoff sim signoff/coda_ramp.toml conv --corner tt,slow,fast --samples 0`, the whole circuit without
   mismatch;
@@ -51,19 +53,20 @@ blocks simulated from their SPICE netlists, and ramp_core is not among them. The
 - block benches: `signoff sim signoff/coda_ramp.toml BENCH --corner tt,slow,fast --samples 0` with BENCH one of
   ramp, comparator, preamp, sample_hold, stability, noise and model, and power, logic and flow at tt (the flow
   bench times its own slow and fast Liberty corners in one run);
-- crossings: `make crossings`, the worst value over the nine crossings of process, supply, temperature and
-  passives (doc/crossings.rst).
+- noise: `signoff sim signoff/coda_ramp.toml noise --corner tt,slow,fast --samples 0` at c5601e5, outside CI;
+- crossings: `make crossings` at c5601e5, outside CI, the worst value over the nine crossings of process, supply,
+  temperature and passives (doc/crossings.rst).
 
 The specification's limits are in signoff/coda_ramp.limits.toml, the project's own rows in signoff/coda_ramp.toml,
 and the figures not met yet in signoff/pending with their reasons.
 
 | Figure | Run | Netlist | Limit | tt | slow | fast | Worst crossing |
 |---|---|---|---|---|---|---|---|
-| Code error at 0.15, 0.25 and 0.35 V, corrected (LSB) | conv | extracted core | 1 at tt, 2 at every corner | 0.37 | 0.44 | 0.45 | not run |
-| Worst code error over five mismatch samples (LSB) | conv mismatch | extracted core | 2 | 0.49 | not run | not run | not run |
+| Code error at 0.15, 0.25 and 0.35 V, corrected (LSB) | conv | extracted core | 1 at tt, 2 at every corner | 0.37 | 0.48 | 0.63 | not run |
+| Worst code error over five mismatch samples (LSB) | conv mismatch | extracted core | 2 | 0.53 | not run | not run | not run |
 | Zero-scale count (mean of four) | conv | extracted core | 4 to 40 | 11.5 | 13.25 | 9.75 | not run |
-| Full-scale count (mean of four) | conv | extracted core | 190 to 250 | 219.75 | 242.75 | 196.75 | not run |
-| Codes at 0.15, 0.25 and 0.35 V | conv | extracted core | | 46, 116, 185 | 52, 128, 204 | 41, 103, 166 | not run |
+| Full-scale count (mean of four) | conv | extracted core | 190 to 250 | 219.75 | 242.5 | 196.75 | not run |
+| Codes at 0.15, 0.25 and 0.35 V | conv | extracted core | | 46, 116, 185 | 52, 128, 204 | 41, 103, 165 | not run |
 | Ramp slope, worst 30 cycles from cycle 10 to 250 (%) | conv | extracted core | 0.1 (target) | 0.024 | 0.018 | 0.008 | not run |
 | Ramp current change, 0.08 to 0.42 V (%) | ramp | extracted core | 0.3 | 0.038 | 0.052 | 0.146 | 0.146 (ff 1.32 V 85 C wcs) |
 | Ramp core slope, worst 30 cycles (%) | ramp | extracted core | 0.1 | 0.026 | 0.018 | 0.021 | 0.096 (ss 1.08 V -40 C bcs) |
@@ -72,17 +75,18 @@ and the figures not met yet in signoff/pending with their reasons.
 | Comparator delay spread, 0.1 to 0.4 V (ns) | comparator | schematic | 1 | 0.28 | 0.31 | 0.29 | 0.33 (ff 1.32 V -40 C) |
 | Preamp gain | preamp | schematic | 10 (plan) | 11.8 | 11.4 | 12.1 | 10.45 (ss 1.08 V 85 C) |
 | Preamp time constant (ns) | preamp | schematic | 1 (plan) | 0.84 | 0.80 | 0.87 | 0.93 (ss 1.08 V 85 C) |
+| Latch, clock to cmp at the first decision past its trip, input under 1.8 mV beyond it (ns) | comparator | schematic | 0.8 (plan) | 0.61 | 0.67 | 0.39 | 0.67 (ss 1.08 V -40 C bcs) |
 | Reference loop, ramp current overshoot (%) | stability | extracted core | 8.8 | 0 | 0 | 0 | 0 (all) |
 | Hold error after the 84 ns track window (LSB) | sample_hold | schematic | 0.1 | 0.000 | 0.024 | 0.000 | 0.083 (ss 1.08 V 85 C) |
 | Pedestal, largest (mV) | sample_hold | schematic | 3 | 0.66 | 0.40 | 1.01 | 1.01 (ff 1.32 V -40 C) |
 | Hold droop over 540 ns, input stepped to the far end (LSB) | sample_hold | schematic | 0.1 | 0.001 | 0.001 | 0.074 | 0.072 (ff 1.08 V 85 C) |
 | Hold drift before the crossing (% of the ramp swing) | sample_hold | schematic | 0.1 | 0.0001 | 0.0001 | 0.0016 | 0.0013 (ff 1.32 V 85 C wcs) |
 | Noise at the comparator input, estimate (LSB rms) | noise | schematic | | 0.37 | 0.32 | 0.41 | not run |
-| Analog power (mW) | power | extracted core | | 0.245 | | | |
+| Analog power (mW) | power | extracted core | | 0.248 | | | |
 | Controller power, routed, with the activity of its gate-level simulation (mW) | power | routed controller | 0.55 (plan) | 0.486 | | | |
-| Total power (mW) | power | extracted core and routed controller | 1.0 at tt | 0.731 | | | |
-| Model against transistors, largest raw-code difference at 0.15, 0.25 and 0.35 V (counts) | model | model and extracted core | 1 | 0 | 1 | 1 | not run |
-| Model INL, worst over 16 delay phases (LSB) | model | model | 0.5 (stretch) | 0.019 | 0.013 | 0.049 | not run |
+| Total power (mW) | power | extracted core and routed controller | 1.0 at tt | 0.734 | | | |
+| Model against transistors, largest raw-code difference at 0.15, 0.25 and 0.35 V (counts) | model | model and extracted core | 1 | 0 | 1 | 0 | not run |
+| Model INL, worst over 16 delay phases (LSB) | model | model | 0.5 (stretch) | 0.019 | 0.013 | 0.050 | not run |
 | Model DNL, worst over 16 delay phases (LSB) | model | model | 0.3 (stretch) | 0.007 | 0.005 | 0.008 | not run |
 | Model code error against its own test counts, worst over 16 delay phases (LSB) | model | model | | 0.53 | 0.48 | 0.63 | not run |
 | Controller bench around the model, failed checks (376 results) | logic | RTL and model | 0 | 0 | | | |
@@ -93,24 +97,24 @@ and the figures not met yet in signoff/pending with their reasons.
 | Routing and antenna violations of the routed controller | flow | routed controller | 0 | 0 | | | |
 
 The noise figures are estimates from .noise at fixed operating points, because
-ngspice has no periodic noise analysis; the transient benches carry no noise. The full-scale count sits 7.25
+ngspice has no periodic noise analysis; the transient benches carry no noise. The full-scale count sits 7.5
 counts inside its window at slow and 6.75 at fast, so with the other pins nominal the window allows an iref about
 3% low or 3.5% high (counts scaled as 1/iref, an estimate, not a run). The preamp's offset (7.7 mV sigma in a
 mismatch trial) is larger than the plan's budget, and is on the pending list. Over the five mismatch samples of
-conv at typical the zero-scale count ranges from 10.25 to 20 and the full-scale count from 218.25 to 228.75. The
+conv at typical the zero-scale count ranges from 10.25 to 20 and the full-scale count from 218 to 229. The
 same fixed seeds gave a zero-scale count of 3.5 in one sample while the core was still a schematic; the extracted
 core has its own devices, so the seeds now draw other values for every device, and the risk of the offset is
 unchanged.
 
 ![Ramp, held input, comparator and accepted codes of the conv run at typical](doc/conv_tt.png)
 
-The plot shows a conv run at typical with the extracted ramp core, drawn by `make plot` (coda_ramp/plot_conv.py) from the
-waveforms of `make conv`, or of `make test` when make conv has not been run. The four zero-scale and four
+The plot shows the conv run at typical of the CI run at c5601e5, with the extracted ramp core, drawn by `make plot`
+(coda_ramp/plot_conv.py), which reads the waveforms of `make conv`, or of `make test` when make conv has not been run. The four zero-scale and four
 full-scale conversions come first, then the three inputs. The two results after each change of test are
 discarded, so they carry no label, and the first result after power-up is discarded too.
 
-The conv run at typical simulates 10.40 us, a 400 ns power-up and sixteen conversions. In the conv run named above,
-with seven other conv runs beside it on this machine, ngspice took 503 s (its own "Total elapsed time"), about 31 s
+The conv run at typical simulates 10.40 us, a 400 ns power-up and sixteen conversions. In the CI run at c5601e5,
+with seven other conv runs beside it on this machine, ngspice took 529 s (its own "Total elapsed time"), about 33 s
 a conversion against the plan's budget of 40 s of one core.
 
 ## Model and controller
@@ -207,6 +211,9 @@ every failing item is on the pending list, signoff/pending, which CI prints; a d
 signed off. There are two configurations, and CI runs both: signoff/coda_ramp.toml holds the whole macro with
 the locked limits, and signoff/ramp_core.toml the drawn core alone, with its DRC, LVS, extraction and own rows.
 Each has its own verdict line, and the macro is signed off only when both read SIGNOFF PASS.
+In the CI run at c5601e5 both read SIGNOFF PASS. The items on signoff/pending (the 10-bit version, which is not
+built, and two of the plan's block budgets, missed after three recorded attempts) are not rows of either
+configuration, so they leave the verdict unchanged; they stay open, and CI prints them.
 
 ## Set-up and use
 
@@ -218,8 +225,8 @@ installed by the Makefile. Two commands do all of the set-up on a fresh machine:
 
 | Command | What it does | Time on this machine |
 |---|---|---|
-| `make conv` | builds the controller for d_cosim and runs the whole circuit at typical without mismatch: sixteen conversions at transistor level, printing the test counts, the three codes and the corrected code error | 8 min 33 s at e953bdd, alone on the machine |
-| `make test` | draws the core, routes the controller, runs the tests (pytest), then `signoff run signoff/ramp_core.toml` (DRC, LVS, extraction, the ramp bench on the extracted core, the layout rule checks and the layout fault) and `signoff run signoff/coda_ramp.toml`, which runs every bench that a row uses at every corner (the model bench among them), conv's five mismatch samples at tt, the controller's benches and flow once, and the two planted circuit faults and the logic fault, and uses every core the machine gives it; the noise bench has no row, so it runs only with `signoff sim` | 12 min 23 s for the whole of `.ci/run` on a clean clone on 8 cores with an empty HOME, at e953bdd: about 50 s for signoff/ramp_core.toml, then 10 min 47 s in the bench runs of signoff/coda_ramp.toml and 42 s in its faults |
+| `make conv` | builds the controller for d_cosim and runs the whole circuit at typical without mismatch: sixteen conversions at transistor level, printing the test counts, the three codes and the corrected code error | 8 min 33 s at e953bdd, alone on the machine (not timed again since) |
+| `make test` | draws the core, routes the controller, runs the tests (pytest), then `signoff run signoff/ramp_core.toml` (DRC, LVS, extraction, the ramp bench on the extracted core, the layout rule checks and the layout fault) and `signoff run signoff/coda_ramp.toml`, which runs every bench that a row uses at every corner (the model bench among them), conv's five mismatch samples at tt, the controller's benches and flow once, and the two planted circuit faults and the logic fault, and uses every core the machine gives it; the noise bench has no row, so it runs only with `signoff sim` | 18 min 26 s for the whole of `.ci/run` on a clean clone on 8 cores with an empty HOME, at c5601e5: about 45 s for signoff/ramp_core.toml, then 15 min 8 s in the bench runs of signoff/coda_ramp.toml and 80 s in its faults |
 
 CI (`.ci/run`) installs what it uses, builds everything from source and runs `make test`.
 
@@ -310,4 +317,5 @@ count of 117 then has an error of +0.5 LSB.
 | signoff/ | the sign-off configurations (the whole macro, and the drawn core alone), the copy of the locked limits, and the pending list |
 | crossings/ | the configuration of the nine crossings, run outside CI by make crossings |
 | tables/ | the configuration of the delay-table sweeps, run outside CI by make delay_tables |
+| trials/ | trial copies of the latch, the ramp source and the bias generator, with their configurations and probe decks, for the attempts recorded in doc/failures (latch_output_delay.rst, ramp_output_resistance.rst); not product, never run by CI |
 | doc/ | the datasheet, the design review, the crossings, stability, noise and operating-point record, the delay tables, a note for each design failure met, and the plots |
