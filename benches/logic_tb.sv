@@ -49,7 +49,8 @@ module logic_tb;
 
     // expected source
     // The datasheet discards the first two results after a change of test, so only later ones are held to
-    // the new selection. A reset starts the count again.
+    // the new selection. A reset starts the count again. The mapping is kept apart from the controller's own,
+    // so that a wrong selection there is caught.
     function automatic logic [2:0] source_of(input logic [1:0] code);
         case (code)
             2'b01:   return 3'b010;

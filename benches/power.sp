@@ -24,15 +24,17 @@ vtest1 test1 0 0
 
 .tran 0.5n {tc(3,0)}
 .control
-save vdd_macro vmacro#branch samp
+save vdd_macro vmacro#branch vdd vsupply#branch samp
 run
 rusage everything
 * The supply energy is integrated on the simulator's own time points before the waveforms are put on a
-* regular grid, because the latch's current spikes are far shorter than the grid step.
+* regular grid, because the latch's current spikes are far shorter than the grid step. vsupply feeds only
+* the five switch drivers, which charge the switch gates and their wires.
 let energy = integ(-vmacro#branch * v(vdd_macro))
-linearize vdd_macro energy samp
+let driver_energy = integ(-vsupply#branch * v(vdd))
+linearize vdd_macro energy driver_energy samp
 set wr_singlescale
 set wr_vecnames
-wrdata power.txt v(vdd_macro) energy v(samp)
+wrdata power.txt v(vdd_macro) energy driver_energy v(samp)
 .endc
 .end

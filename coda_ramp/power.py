@@ -125,18 +125,20 @@ def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
     try:
         table = read_table(argv[0] if argv else run_file("power.txt"))
-        analog = frame_power_mw(column(table, "time"), column(table, "vdd_macro"), column(table, "energy"),
-                                column(table, "samp"))
+        time, vdd, samp = (column(table, name) for name in ("time", "vdd_macro", "samp"))
+        analog = frame_power_mw(time, vdd, column(table, "energy"), samp)
+        drivers = frame_power_mw(time, vdd, column(table, "driver_energy"), samp)
         logic = logic_power_mw(Path(argv[1]) if len(argv) > 1 else run_file("logic"))
     except ValueError as error:
         print(f"power: {error}", file=sys.stderr)
         return 1
-    # The deck feeds the switch drivers from vdd, so analog_mw (vdd_macro alone) leaves them out. They count once,
-    # in logic_mw, as the loads on the controller's outputs, an sg13g2_buf_2 input and 10 fF of wire each in the
-    # flow's constraints. Each of them switches a few times a frame.
+    # Each switch is counted once: the routed controller drives the input of its sg13g2_buf_2 and 10 fF of wire
+    # (the loads in the flow's constraints, in logic_mw), and the buffer, fed from its own source in the deck,
+    # drives the switch gates and their wire (driver_mw).
     print(f"analog_mw = {analog:.5f}")
+    print(f"driver_mw = {drivers:.5f}")
     print(f"logic_mw = {logic:.5f}")
-    print(f"total_mw = {analog + logic:.5f}")
+    print(f"total_mw = {analog + drivers + logic:.5f}")
     return 0
 
 

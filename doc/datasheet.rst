@@ -190,7 +190,8 @@ Pins
    * - vdd
      - supply
      - 1.08 to 1.32 V
-     - Analog blocks 0.248 mW and routed controller 0.486 mW at tt, 0.734 mW in all (CI run).
+     - Analog blocks 0.248 mW, switch drivers 0.0002 mW and routed controller 0.486 mW at tt, 0.735 mW in all
+       (power run).
      - Run at 1.08, 1.2 and 1.32 V from an ideal source that feeds only the analog blocks, rising from 0 in 400 ns
        in conv. Ripple, a rail shared with the controller and other rise times were not simulated.
    * - vss
@@ -238,9 +239,9 @@ Pins
      - analog input
      - 0.08 V
      - The 3.45 pF ramp node through the reset switch, 15 ns after each reset begins. The source delivers 12 to
-       196 fC a frame at the corners (0.31 uA on average at fast, conv).
+       196 fC a frame at the corners (0.31 uA on average at fast, ramp bench, extracted core, CI run).
      - Run from 0.08 V through 100 Ohm, where the pin moves by up to 13.3 mV within a frame at fast (conv,
-       extracted core). The count windows allow a start level about 9 mV high or low, an estimate from the conv
+       extracted core, CI run). The count windows allow a start level about 9 mV high or low, an estimate from the conv
        counts and not a run. A higher source impedance was not simulated.
    * - iref
      - analog input
@@ -286,6 +287,9 @@ of its bench is a schematic, and it therefore marks the extracted-core rows sche
   runs every bench with a row at the three corners (the model bench among them), conv's five fixed-seed mismatch
   samples at tt, and the power bench, the controller benches and the flow once. The flow times its own slow and
   fast Liberty corners in one run.
+- power run: ``signoff sim signoff/coda_ramp.toml power --corner tt`` on the circuit of the CI run, after the
+  power bench also took the switch drivers' own supply. It read the same analog and controller figures as the
+  CI run, and 0.73464 mW in all against 0.73446 mW without the drivers.
 - noise run: ``signoff sim signoff/coda_ramp.toml noise --corner tt,slow,fast --samples 0``, since the noise bench
   has no row.
 - crossings: ``make crossings``, the short benches at nine crossings of process, supply, temperature and passives
@@ -367,7 +371,15 @@ of its bench is a schematic, and it therefore marks the extracted-core rows sche
      -
      -
      - extracted core
-     - CI run
+     - power run
+   * - Switch drivers' power (mW)
+     -
+     - 0.0002
+     -
+     -
+     -
+     - kit buffers
+     - power run
    * - Controller power (mW)
      -
      - 0.486
@@ -375,15 +387,15 @@ of its bench is a schematic, and it therefore marks the extracted-core rows sche
      -
      -
      - routed controller
-     - CI run
+     - power run
    * - Total power (mW)
      - 1.0 at tt
-     - 0.734
+     - 0.735
      -
      -
      -
      - extracted core and routed controller
-     - CI run
+     - power run
    * - Model against transistors, three test codes (LSB)
      - 1
      - 0
@@ -664,13 +676,14 @@ Power
 ~~~~~
 
 The power bench runs two whole frames of the analog macro at tt on the extracted core, converting 0.25 V, and reads
-0.248 mW from its supply (CI run). This includes the 10 uA that leaves through iref. The comparator bench puts
+0.248 mW from its supply (power run). This includes the 10 uA that leaves through iref. The comparator bench puts
 0.116 mW in the preamp and 0.095 mW in the latch with its clock buffer (schematic, CI run). The routed controller
 takes 0.486 mW at tt in report_power at the kit's typical Liberty, with the parasitics of its own extraction and the
 switching activity of a gate-level simulation of the routed netlist over ten frames converting mid-scale. This
-includes its clock tree, its three clock gates and its output drivers with their 13 fF loads, so the switch drivers
-are counted once, on the controller's side. The total is 0.734 mW against the 1.0 mW of the specification's power
-row (CI run). The supply current with en low was not simulated.
+includes its clock tree, its three clock gates and its outputs with their 13 fF loads, the input of a switch driver
+and 10 fF of wire each. The five switch drivers, kit buffers that charge the switch gates and their wires, take
+0.0002 mW from a supply of their own in the deck, so each switch is counted once. The total is 0.735 mW against
+the 1.0 mW of the specification's power row (power run). The supply current with en low was not simulated.
 
 Model and controller
 ~~~~~~~~~~~~~~~~~~~~

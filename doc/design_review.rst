@@ -75,8 +75,8 @@ the item is on the pending list (signoff/pending) under that part.
      - margin only
      - The controller's share is 0.55 mW with its tree, the analog share 0.3 mW.
      - power bench (row power, total_mw): the analog macro's ngspice figure plus report_power of the routed
-       controller with the activity of a gate-level simulation of the routed netlist, 0.248 + 0.486 =
-       0.734 mW at tt, CI run at c5601e5 (D9)
+       controller with the activity of a gate-level simulation of the routed netlist, 0.248 + 0.0002
+       (switch drivers) + 0.486 = 0.735 mW at tt, power run (D9)
    * - S1
      - Once en has stopped the controller, the first en synchroniser flop, clocked only at cycle 250, never sees en
        rise again, so the controller waits forever.
@@ -257,7 +257,7 @@ run them alone.
        the overhead flag); the upper count bits, the capture and every overhead register sit behind three of
        the kit's clock gates, and the clock tree is built of small buffers without latency balancing
        (doc/failures/controller_clock_power.rst).
-     - power bench, row power: logic_mw 0.486, total_mw 0.734 at tt (CI run at c5601e5)
+     - power bench, row power: logic_mw 0.486, total_mw 0.735 at tt (power run)
    * - D10
      - The decode of the 9-bit cycle count drove 28 loads through one nor3; the unplaced synthesis read
        -1.24 ns of setup slack at slow with a 5% derate.

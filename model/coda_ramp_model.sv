@@ -59,26 +59,14 @@ module coda_ramp_model (
         ramp_resistance_gohm = argument("ramp_resistance_gohm", ramp_resistance_gohm);
         ramp_slope_mv = argument("ramp_slope_mv", ramp_slope_mv);
         ramp_start_mv = argument("ramp_start_mv", ramp_start_mv);
-        delay_ns[0] = argument("delay_0p1_ns", delay_ns[0]);
-        delay_ns[1] = argument("delay_0p2_ns", delay_ns[1]);
-        delay_ns[2] = argument("delay_0p3_ns", delay_ns[2]);
-        delay_ns[3] = argument("delay_0p4_ns", delay_ns[3]);
+        foreach (delay_ns[index])
+            delay_ns[index] = argument($sformatf("delay_0p%0d_ns", index + 1), delay_ns[index]);
         latch_offset_mv = argument("latch_offset_mv", latch_offset_mv);
         latch_delay_ns = argument("latch_delay_ns", latch_delay_ns);
-        pedestal_mv[0] = argument("pedestal_100mv_mv", pedestal_mv[0]);
-        pedestal_mv[1] = argument("pedestal_150mv_mv", pedestal_mv[1]);
-        pedestal_mv[2] = argument("pedestal_200mv_mv", pedestal_mv[2]);
-        pedestal_mv[3] = argument("pedestal_250mv_mv", pedestal_mv[3]);
-        pedestal_mv[4] = argument("pedestal_300mv_mv", pedestal_mv[4]);
-        pedestal_mv[5] = argument("pedestal_350mv_mv", pedestal_mv[5]);
-        pedestal_mv[6] = argument("pedestal_400mv_mv", pedestal_mv[6]);
-        drift_mv[0] = argument("hold_drift_100mv_mv", drift_mv[0]);
-        drift_mv[1] = argument("hold_drift_150mv_mv", drift_mv[1]);
-        drift_mv[2] = argument("hold_drift_200mv_mv", drift_mv[2]);
-        drift_mv[3] = argument("hold_drift_250mv_mv", drift_mv[3]);
-        drift_mv[4] = argument("hold_drift_300mv_mv", drift_mv[4]);
-        drift_mv[5] = argument("hold_drift_350mv_mv", drift_mv[5]);
-        drift_mv[6] = argument("hold_drift_400mv_mv", drift_mv[6]);
+        foreach (pedestal_mv[index]) begin
+            pedestal_mv[index] = argument($sformatf("pedestal_%0dmv_mv", 100 + 50 * index), pedestal_mv[index]);
+            drift_mv[index] = argument($sformatf("hold_drift_%0dmv_mv", 100 + 50 * index), drift_mv[index]);
+        end
         driver_delay_ns = argument("driver_delay_ns", driver_delay_ns);
         phase_ns = argument("phase_ns", phase_ns);
     end

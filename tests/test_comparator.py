@@ -48,8 +48,9 @@ def record(time, delays, sign=1.0, ramp_sign=1.0):
     return ramp, hold, outp, outn, decided
 
 
-def latch_record(time, offset):
-    """Differential ramp of +-100 mV up and down; cmp follows the sign of input minus offset at each edge."""
+def latch_record(time, offset, rise_delay=0.3e-9, fall_delay=0.3e-9):
+    """Differential ramp of +-100 mV up and down; cmp follows the sign of input minus offset at each edge,
+    a rise_delay or fall_delay after it."""
     turn = 224e-9
     slope = 200e-3 / 220e-9
     difference = np.where(time < turn, -100e-3 + slope * (time - 4e-9), 100e-3 - slope * (time - turn))
@@ -58,16 +59,16 @@ def latch_record(time, offset):
     cmp = np.zeros_like(time)
     for edge in edges:
         decided = np.interp(edge, time, difference) > offset
-        cmp[time >= edge + 0.3e-9] = VDD if decided else 0.0
+        cmp[time >= edge + (rise_delay if decided else fall_delay)] = VDD if decided else 0.0
     return difference, cmp
 
 
-def table(delays, sign=1.0, offset=3e-3, ramp_sign=1.0):
+def table(delays, sign=1.0, offset=3e-3, ramp_sign=1.0, latch_delays=(0.3e-9, 0.3e-9)):
     time = np.arange(0.0, 450e-9, STEP)
     ramp, hold, outp, outn, decided = record(time, delays, sign, ramp_sign)
     result = {"time": time, "v(clk)": clock(time), "v(ramp)": ramp, "v(hold)": hold,
               "v(pout)": outp, "v(pnout)": outn, "v(cmp)": decided}
-    difference, cmp = latch_record(time, offset)
+    difference, cmp = latch_record(time, offset, *latch_delays)
     result.update({"v(inp_lo)": 0.35 + difference / 2, "v(inn_lo)": 0.35 - difference / 2, "v(cmp_lo)": cmp})
     return result
 
@@ -83,6 +84,12 @@ def test_gain_and_latch_offset():
     found = comparator.figures(table([0.4e-9] * 4))
     assert found["preamp_gain"] == pytest.approx(GAIN, rel=0.05)
     assert found["latch_offset_mv"] == pytest.approx(3.0 / GAIN, abs=0.1)
+
+
+@pytest.mark.parametrize("rise, fall", [(0.3e-9, 0.3e-9), (0.95e-9, 0.4e-9), (0.4e-9, 1.5e-9)])
+def test_latch_delay_is_the_slower_of_its_two_trips(rise, fall):
+    found = comparator.figures(table([0.4e-9] * 4, latch_delays=(rise, fall)))
+    assert found["latch_delay_ns"] == pytest.approx(max(rise, fall) * 1e9, abs=0.015)
 
 
 @pytest.mark.parametrize("delays", [(0.3e-9, 0.9e-9, 0.5e-9, 0.4e-9), (0.9e-9, 0.3e-9, 0.4e-9, 0.5e-9)])

@@ -118,8 +118,9 @@ def test_logic_power_needs_the_routed_controller(tmp_path):
 
 def write_record(path):
     t, vdd, energy, samp = record(lambda t: np.full(t.size, 100e-6))
-    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(t, vdd, energy, samp))
-    path.write_text("time v(vdd_macro) energy v(samp)\n" + rows + "\n")
+    driver_energy = record(lambda t: np.full(t.size, 5e-6))[2]
+    rows = "\n".join(" ".join(f"{value:.9e}" for value in row) for row in zip(t, vdd, energy, driver_energy, samp))
+    path.write_text("time v(vdd_macro) energy driver_energy v(samp)\n" + rows + "\n")
 
 
 def test_main_prints_no_figure_without_the_routed_controller(tmp_path, monkeypatch, capsys):
@@ -136,5 +137,6 @@ def test_main_adds_the_controller(tmp_path, monkeypatch, capsys):
     assert power.main([str(tmp_path / "power.txt"), str(tmp_path / "logic")]) == 0
     figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(figures["analog_mw"]) == pytest.approx(0.12, rel=1e-3)
+    assert float(figures["driver_mw"]) == pytest.approx(0.006, rel=1e-3)
     assert float(figures["logic_mw"]) == pytest.approx(0.4)
-    assert float(figures["total_mw"]) == pytest.approx(0.52, rel=1e-3)
+    assert float(figures["total_mw"]) == pytest.approx(0.526, rel=1e-3)

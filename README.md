@@ -84,7 +84,8 @@ and the figures not met yet in signoff/pending with their reasons.
 | Noise at the comparator input, estimate (LSB rms) | noise | schematic | | 0.37 | 0.32 | 0.41 | not run |
 | Analog power (mW) | power | extracted core | | 0.248 | | | |
 | Controller power, routed, with the activity of its gate-level simulation (mW) | power | routed controller | 0.55 (plan) | 0.486 | | | |
-| Total power (mW) | power | extracted core and routed controller | 1.0 at tt | 0.734 | | | |
+| Switch drivers' power (mW) | power | kit buffers | | 0.0002 | | | |
+| Total power (mW) | power | extracted core and routed controller | 1.0 at tt | 0.735 | | | |
 | Model against transistors, largest raw-code difference at 0.15, 0.25 and 0.35 V (counts) | model | model and extracted core | 1 | 0 | 1 | 0 | not run |
 | Model INL, worst over 16 delay phases (LSB) | model | model | 0.5 (stretch) | 0.019 | 0.013 | 0.050 | not run |
 | Model DNL, worst over 16 delay phases (LSB) | model | model | 0.3 (stretch) | 0.007 | 0.005 | 0.008 | not run |
@@ -170,10 +171,14 @@ slack is read on the flow's own extraction, and the router's check skips the kit
 kit's KLayout DRC is not run on the routed controller.
 
 The power bench prints the analog macro's supply power over two frames in ngspice (analog_mw, from the macro's
-own supply, so the switch drivers of the bench are not in it), and report_power of the routed controller from
-build/flow at the typical Liberty with the activity of a gate-level simulation of the routed netlist
+own supply), the power of the five sg13g2_buf_2 switch drivers, which charge the switch gates and their wires
+from a supply of their own in the deck (driver_mw), and report_power of the routed controller from build/flow at
+the typical Liberty with the activity of a gate-level simulation of the routed netlist
 (benches/controller_power_tb.sv, ten frames converting mid-scale, with SDF delays), which counts the controller's
-output drivers and their loads (logic_mw). total_mw is their sum.
+outputs driving the buffers' inputs and 10 fF of wire each (logic_mw). total_mw is their sum. The driver figure
+was added after the CI run at c5601e5; the power rows above come from `signoff sim signoff/coda_ramp.toml power
+--corner tt` on the same circuit, which read analog_mw 0.24844, driver_mw 0.00017, logic_mw 0.48602 and
+total_mw 0.73464 (0.73446 without the drivers in the CI run).
 
 ## Drawn core
 
@@ -245,7 +250,11 @@ corners and nine crossings. A single bench runs with `signoff sim signoff/coda_r
 planted faults (tests/faults/) are patches that `signoff run` applies to a copy of the project, each against the
 row or check it must fail. The hold switch's gate fault patches the sample-and-hold's schematic, and the logic
 fault makes the controller capture from the first synchroniser stage, which the bench around the model must
-catch. The ramp cascode's gate fault
+catch. The ramp cascode's gate fault moves the figures that the model takes from the ramp bench: on a copy with
+the patch applied and the core redrawn, `signoff sim signoff/coda_ramp.toml ramp --corner slow,tt,fast --samples 0`
+read an output resistance of 0.034, 0.049 and 0.041 GOhm (0.26, 0.36 and 0.09 without the fault), a ramp
+current of 1.29 uA at every corner (2.54 uA at tt without it) and a step of 0.67, 0.73 and 0.81 mV a cycle (1.31, 1.44 and 1.61 without it) at slow, tt and fast, on the
+extracted core; the sign-off holds it to the row ramp_current_change. The ramp cascode's gate fault
 and the mirror unit's drain fault patch the layout script, because the ramp core is simulated as drawn, and the
 copy redraws the core before the runs. The core labels the inner nets that the ramp bench probes (vbc, vbp and
 the mirror's two drains), so the probes still reach them when a layout fault breaks the match with the schematic.
